@@ -1,0 +1,86 @@
+# ==============================================================================
+# figures.py   Bench figures from tank and output waveforms
+# ==============================================================================
+
+import numpy as np
+
+from analysis import harmonics
+from analysis.harmonics import MeasureError
+
+TARGET_SWING = 0.90
+LOCK_PHASE_DEG = 3.0
+LOCK_NODE_VOLTS = 0.01
+
+
+# ------------------------------------------------------------------------------
+# Tank and output at one operating point
+# ------------------------------------------------------------------------------
+
+def operating_point(columns, start, stop, periods=16):
+    """Frequency, swing, I/Q error and output harmonics in [start, stop]."""
+    time = columns["time"]
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 64:
+        raise MeasureError(f"window {start:.3e} to {stop:.3e} holds too few points")
+    time = time[keep]
+    i_diff = columns["v(xdut.ip)"][keep] - columns["v(xdut.in)"][keep]
+    q_diff = columns["v(xdut.qp)"][keep] - columns["v(xdut.qn)"][keep]
+    out = columns["v(out)"][keep]
+
+    frequency = harmonics.fundamental_hz(time, i_diff)
+    periods = min(periods, int((time[-1] - time[0]) * frequency) - 1)
+    if periods < 4:
+        raise MeasureError("window holds fewer than four periods")
+    point = {
+        "f_ghz": frequency / 1e9,
+        "swing_v": harmonics.amplitude(time, i_diff, frequency, 1, periods),
+        "q_swing_v": harmonics.amplitude(time, q_diff, frequency, 1, periods),
+        "iq_error_deg": harmonics.iq_error_deg(time, i_diff, q_diff, frequency, periods),
+    }
+    for order in (1, 2, 3, 4, 6, 8):
+        point[f"p{order}_dbm"] = harmonics.harmonic_dbm(time, out, frequency, order, periods)
+    point["h26_rejection_db"] = point["p4_dbm"] - max(point["p2_dbm"], point["p6_dbm"])
+    return point
+
+
+def swing_error_pct(swing, target=TARGET_SWING):
+    return 100.0 * (swing - target) / target
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def lock_time(columns, start, periods=4, phase_deg=LOCK_PHASE_DEG, node_volts=LOCK_NODE_VOLTS):
+    """Time from start until I leads Q within phase_deg and the combining node is settled.
+
+    Windows of a few periods step by one period. Lock is the end of the first
+    window after which every window holds. A record that ends unlocked, or
+    whose last windows disagree, raises MeasureError.
+    """
+    time = columns["time"]
+    i_diff = columns["v(xdut.ip)"] - columns["v(xdut.in)"]
+    q_diff = columns["v(xdut.qp)"] - columns["v(xdut.qn)"]
+    node = columns["v(xdut.cmb)"]
+
+    tail = time >= time[-1] - 2e-9
+    frequency = harmonics.fundamental_hz(time[tail], i_diff[tail])
+    period = 1.0 / frequency
+    ends = np.arange(time[-1], start + periods * period, -period)[::-1]
+    if len(ends) < 2 * periods:
+        raise MeasureError("record too short for a lock time")
+
+    errors = np.array([harmonics.iq_error_deg(time, i_diff, q_diff, frequency, periods, end)
+                       for end in ends])
+    levels = np.array([_mean_over(time, node, end - periods * period, end) for end in ends])
+    good = (np.abs(errors) <= phase_deg) & (np.abs(levels - levels[-1]) <= node_volts)
+    if not good[-periods:].all():
+        raise MeasureError(f"not locked at the end of the record (last error {errors[-1]:.1f} deg)")
+    bad = np.nonzero(~good)[0]
+    first = 0 if len(bad) == 0 else bad[-1] + 1
+    return ends[first] - start, errors[-1]
+
+
+def _mean_over(time, value, start, stop):
+    grid = np.linspace(start, stop, 256)
+    return float(np.mean(np.interp(grid, time, value)))

@@ -1,0 +1,27 @@
+* hasquad harmonic rejection with mismatch
+* ==============================================================================
+* mismatch.sp   Second and sixth harmonics against the fourth
+* ==============================================================================
+
+.param vtune_v = 0.6  clk_delay = 0.5n
+.param band = 0  bank2 = 0  bank1 = 0  bank0 = 1
+.param code4 = 1  code3 = 0  code2 = 1  code1 = 0  code0 = 0
+
+Vdd   vdd  0  {vdd}
+.include benches/include/io.inc
+.include benches/include/static.inc
+.include top/hasquad.spice
+.include sg13g2_stdcell.spice
+
+* start-up kick into the I tank
+Ikick  0  xdut.ip  PULSE(0 2m 50p 10p 10p 20p 1)
+
+.options reltol=1e-4 method=gear
+
+.control
+save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out) v(xdut.cmb)
+tran 0.5p 8n
+write mismatch.raw
+.endc
+
+.end

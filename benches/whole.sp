@@ -1,0 +1,56 @@
+* hasquad whole circuit with its calibration engine
+* ==============================================================================
+* whole.sp   Supply ramp, two calibrations and swing at both bands
+* ==============================================================================
+
+.param clk_delay = 0.5n
+.param vmid = {vdd / 2}  vlow = 0.15  vhigh = {vdd - 0.15}
+
+* ------------------------------------------------------------------------------
+* Supply ramp and reset
+* ------------------------------------------------------------------------------
+* rst_n is released as the ramp begins, so the engine's start-up hold is the
+* only wait before the first trial.
+Vdd    vdd     0  PWL(0 0 1n {vdd})
+Vrst   rst_s   0  PWL(0 0 0.2n 0 0.25n {vdd})
+xbrst  rst_n   rst_s  vdl 0  sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Schedule
+* ------------------------------------------------------------------------------
+* The windows in benches/post.py follow these times. Band 0 is searched with
+* vtune at mid-range, then vtune visits both limits, then band 1 is searched
+* and visited the same way.
+Vtune  vts  0  PWL(0 {vmid} 159n {vmid} 159.2n {vlow} 164n {vlow}
++                               164.2n {vhigh} 169n {vhigh} 169.2n {vmid}
++                               268n {vmid} 268.2n {vlow} 273n {vlow} 273.2n {vhigh})
+Vband  band_s  0  PWL(0 0 169n 0 169.1n {vdd})
+xbband   band   band_s   vdl 0  sg13g2_buf_1
+xbbank2  bank2  0        vdl 0  sg13g2_buf_1
+xbbank1  bank1  vdl      vdl 0  sg13g2_buf_1
+xbbank0  bank0  vdl      vdl 0  sg13g2_buf_1
+
+.include benches/include/io.inc
+.include benches/include/engine_cosim.inc
+.include top/hasquad.spice
+.include sg13g2_stdcell.spice
+
+xengine  vdl 0 clk rst_n band bank2 bank1 bank0 dec
++        code4 code3 code2 code1 code0 busy railed  hq_cal_engine
+
+* Seeded Gaussian current across each tank, 8 uA rms in 1 ps steps, about
+* the thermal noise of a 120 ohm tank over that bandwidth, starts the
+* oscillators as the supply comes up.
+Inoise_i  xdut.ip  xdut.in  dc 0  trrandom(2 1p 0 8u 0)
+Inoise_q  xdut.qp  xdut.qn  dc 0  trrandom(2 1p 0 8u 0)
+
+.options reltol=1e-4 method=gear
+
+.control
+save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb) v(out)
++ v(code4) v(code3) v(code2) v(code1) v(code0) v(busy) v(railed) v(vdd)
+tran 0.5p 277.5n
+write whole.raw
+.endc
+
+.end

@@ -1,0 +1,135 @@
+* ==============================================================================
+* hq_core.spice   Quadrature oscillator core with coupling network
+* ==============================================================================
+
+.subckt hq_core vdd vss tail_i tail_q vtune band bank2 bank1 bank0
++ ip in icp icn isp isn qp qn qcp qcn qsp qsn s1 s2 s3 s4 cmb out
+
+* ------------------------------------------------------------------------------
+* Cross-coupled pairs
+* ------------------------------------------------------------------------------
+* Nx of 6 keeps the 16 mA full-scale peak under 2.7 mA per emitter unit.
+* Each base is fed from the opposite end through Cc. Cc against the base
+* input capacitance divides the end swing by about 0.35, which keeps the
+* base-collector forward bias near 0.5 V at the collector tap. The 4.3 kohm
+* base returns hold the emitters one Vbe below VDD.
+XQip    icp  bip  tail_i  vss  npn13G2  Nx=6
+XQin    icn  bin  tail_i  vss  npn13G2  Nx=6
+XCcip   in   bip  cap_cmim  w=4.45u  l=4.45u
+XCcin   ip   bin  cap_cmim  w=4.45u  l=4.45u
+XRbip   vdd  bip  vss  rppd  w=0.5u  l=8u
+XRbin   vdd  bin  vss  rppd  w=0.5u  l=8u
+
+XQqp    qcp  bqp  tail_q  vss  npn13G2  Nx=6
+XQqn    qcn  bqn  tail_q  vss  npn13G2  Nx=6
+XCcqp   qn   bqp  cap_cmim  w=4.45u  l=4.45u
+XCcqn   qp   bqn  cap_cmim  w=4.45u  l=4.45u
+XRbqp   vdd  bqp  vss  rppd  w=0.5u  l=8u
+XRbqn   vdd  bqn  vss  rppd  w=0.5u  l=8u
+
+* ------------------------------------------------------------------------------
+* Varactors
+* ------------------------------------------------------------------------------
+* Inversion-mode NMOS with the gate on the end, so a low vtune gives the
+* largest capacitance and the lowest frequency. 10 um spans more than 1.5
+* bank steps over the usable vtune range.
+XVip    vtune  ip  vtune  vss  sg13_lv_nmos  w=10u  l=0.5u  ng=2  as=3.4p   ad=1.9p   ps=21.4u  pd=10.8u
+XVin    vtune  in  vtune  vss  sg13_lv_nmos  w=10u  l=0.5u  ng=2  as=3.4p   ad=1.9p   ps=21.4u  pd=10.8u
+XVqp    vtune  qp  vtune  vss  sg13_lv_nmos  w=10u  l=0.5u  ng=2  as=3.4p   ad=1.9p   ps=21.4u  pd=10.8u
+XVqn    vtune  qn  vtune  vss  sg13_lv_nmos  w=10u  l=0.5u  ng=2  as=3.4p   ad=1.9p   ps=21.4u  pd=10.8u
+
+* ------------------------------------------------------------------------------
+* Capacitor banks
+* ------------------------------------------------------------------------------
+* Binary MIM pairs behind a differential switch. The switch channel is held at
+* ground by rppd, so a logic high on the bit turns it fully on. The LSB adds
+* about 8 fF per end, and each switch keeps its branch Q near 20 at 24 GHz.
+XCi0p   ip    ci0p  cap_cmim  w=3.2u   l=3.2u
+XCi0n   in    ci0n  cap_cmim  w=3.2u   l=3.2u
+XSi0    ci0p  bank0  ci0n  vss  sg13_lv_nmos  w=16u  l=0.13u  ng=4   as=4.24p  ad=3.04p  ps=26.1u  pd=17.5u
+XRi0p   ci0p  vss  vss  rppd  w=0.5u  l=20u
+XRi0n   ci0n  vss  vss  rppd  w=0.5u  l=20u
+XCi1p   ip    ci1p  cap_cmim  w=4.55u  l=4.55u
+XCi1n   in    ci1n  cap_cmim  w=4.55u  l=4.55u
+XSi1    ci1p  bank1  ci1n  vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8   as=7.28p  ad=6.08p  ps=43.6u  pd=35u
+XRi1p   ci1p  vss  vss  rppd  w=0.5u  l=20u
+XRi1n   ci1n  vss  vss  rppd  w=0.5u  l=20u
+XCi2p   ip    ci2p  cap_cmim  w=6.5u   l=6.5u
+XCi2n   in    ci2n  cap_cmim  w=6.5u   l=6.5u
+XSi2    ci2p  bank2  ci2n  vss  sg13_lv_nmos  w=64u  l=0.13u  ng=16  as=13.4p  ad=12.2p  ps=78.7u  pd=70.1u
+XRi2p   ci2p  vss  vss  rppd  w=0.5u  l=20u
+XRi2n   ci2n  vss  vss  rppd  w=0.5u  l=20u
+
+XCq0p   qp    cq0p  cap_cmim  w=3.2u   l=3.2u
+XCq0n   qn    cq0n  cap_cmim  w=3.2u   l=3.2u
+XSq0    cq0p  bank0  cq0n  vss  sg13_lv_nmos  w=16u  l=0.13u  ng=4   as=4.24p  ad=3.04p  ps=26.1u  pd=17.5u
+XRq0p   cq0p  vss  vss  rppd  w=0.5u  l=20u
+XRq0n   cq0n  vss  vss  rppd  w=0.5u  l=20u
+XCq1p   qp    cq1p  cap_cmim  w=4.55u  l=4.55u
+XCq1n   qn    cq1n  cap_cmim  w=4.55u  l=4.55u
+XSq1    cq1p  bank1  cq1n  vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8   as=7.28p  ad=6.08p  ps=43.6u  pd=35u
+XRq1p   cq1p  vss  vss  rppd  w=0.5u  l=20u
+XRq1n   cq1n  vss  vss  rppd  w=0.5u  l=20u
+XCq2p   qp    cq2p  cap_cmim  w=6.5u   l=6.5u
+XCq2n   qn    cq2n  cap_cmim  w=6.5u   l=6.5u
+XSq2    cq2p  bank2  cq2n  vss  sg13_lv_nmos  w=64u  l=0.13u  ng=16  as=13.4p  ad=12.2p  ps=78.7u  pd=70.1u
+XRq2p   cq2p  vss  vss  rppd  w=0.5u  l=20u
+XRq2n   cq2n  vss  vss  rppd  w=0.5u  l=20u
+
+* ------------------------------------------------------------------------------
+* Band switches
+* ------------------------------------------------------------------------------
+* The switch taps sit at VDD, so the channel is AC-coupled through 8 pF MIMs
+* and held at ground by rppd. 300 um gives 2.1 ohm (2.5 ohm at ss_cold), above
+* the planned 1.5 ohm, because a wider switch loads band 0 with enough off
+* capacitance to open a gap between the bands.
+XCwip   isp   cwip  cap_cmim  w=73u  l=73u
+XCwin   isn   cwin  cap_cmim  w=73u  l=73u
+XSwi    cwip  band  cwin  vss  sg13_lv_nmos  w=300u  l=0.13u  ng=60  as=58.5p  ad=57p    ps=333u  pd=323u
+XRwip   cwip  vss  vss  rppd  w=0.5u  l=10u
+XRwin   cwin  vss  vss  rppd  w=0.5u  l=10u
+
+XCwqp   qsp   cwqp  cap_cmim  w=73u  l=73u
+XCwqn   qsn   cwqn  cap_cmim  w=73u  l=73u
+XSwq    cwqp  band  cwqn  vss  sg13_lv_nmos  w=300u  l=0.13u  ng=60  as=58.5p  ad=57p    ps=333u  pd=323u
+XRwqp   cwqp  vss  vss  rppd  w=0.5u  l=10u
+XRwqn   cwqn  vss  vss  rppd  w=0.5u  l=10u
+
+* ------------------------------------------------------------------------------
+* Coupling network
+* ------------------------------------------------------------------------------
+* Ring order ip, qp, in, qn, with each gate on the phase 90 degrees after its
+* drain. 32 um gives a quadrature injection ratio of 0.37. The channels carry
+* no DC current, so cmb settles where they conduct only near the peaks (about
+* 1.0 V at typical). Coupling the drains through MIMs with cmb held lower gave
+* more fourth harmonic, but the two cores then locked in phase or in antiphase
+* instead of in quadrature.
+* Both quadrature senses are stable with this network. A start from the wrong
+* sense stays there.
+XK1     ip   qp   s1   vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8  as=7.28p  ad=6.08p  ps=43.6u  pd=35u
+XK2     qp   in   s2   vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8  as=7.28p  ad=6.08p  ps=43.6u  pd=35u
+XK3     in   qn   s3   vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8  as=7.28p  ad=6.08p  ps=43.6u  pd=35u
+XK4     qn   ip   s4   vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8  as=7.28p  ad=6.08p  ps=43.6u  pd=35u
+
+* Output capacitor, 0.3 pF
+XCout   cmb  out  cap_cmim  w=14u  l=14u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+* End loads include the coupling gate and drain runs
+XWip    ip   vss  cparasitic  c=20f
+XWin    in   vss  cparasitic  c=20f
+XWqp    qp   vss  cparasitic  c=20f
+XWqn    qn   vss  cparasitic  c=20f
+XWicp   icp  vss  cparasitic  c=8f
+XWicn   icn  vss  cparasitic  c=8f
+XWqcp   qcp  vss  cparasitic  c=8f
+XWqcn   qcn  vss  cparasitic  c=8f
+XWs1    s1   vss  cparasitic  c=4f
+XWs2    s2   vss  cparasitic  c=4f
+XWs3    s3   vss  cparasitic  c=4f
+XWs4    s4   vss  cparasitic  c=4f
+XWcmb   cmb  vss  cparasitic  c=10f
+
+.ends hq_core

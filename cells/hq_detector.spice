@@ -1,0 +1,56 @@
+* ==============================================================================
+* hq_detector.spice   Peak detector, dummy pair and replica follower
+* ==============================================================================
+
+.subckt hq_detector vdd vss ip in qp qn vtarget vbd det ref
+
+* ------------------------------------------------------------------------------
+* Peak detector on the I tank
+* ------------------------------------------------------------------------------
+* Nx = 1 is the smallest follower. It loads each end with about 4.5 fF, plus
+* 1.5 fF of wire, against 5 fF in the tank budget.
+xqip   vdd    ip     hold_i  vss  npn13G2  Nx=1
+xqin   vdd    in     hold_i  vss  npn13G2  Nx=1
+
+* 1 pF keeps the 48 GHz droop near 2 mV at 100 uA, and the sink still pulls
+* the node down at 0.1 V/ns when the swing falls
+xchi   hold_i  vss   cap_cmim  w=26u  l=26u
+
+* Level shift of 0.45 V at 100 uA (17 squares plus heads). The rppd drop grows
+* with its voltage to the substrate, so det moves only 0.8 V per volt of swing.
+* ref is shifted the same way, so the trip point holds.
+xrli   hold_i  det   vss  rppd  w=1u  l=16.5u  b=0
+* Ripple filter and kickback store
+xcfi   det     vss   cap_cmim  w=12u  l=12u
+xmsi   det     vbd   vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=4   as=6p   ad=6p   ps=42u   pd=42u
+
+* ------------------------------------------------------------------------------
+* Dummy on the Q tank
+* ------------------------------------------------------------------------------
+xqqp   vdd    qp     hold_q  vss  npn13G2  Nx=1
+xqqn   vdd    qn     hold_q  vss  npn13G2  Nx=1
+xchq   hold_q  vss   cap_cmim  w=26u  l=26u
+xrlq   hold_q  detq  vss  rppd  w=1u  l=16.5u  b=0
+xcfq   detq    vss   cap_cmim  w=12u  l=12u
+xmsq   detq    vbd   vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=4   as=6p   ad=6p   ps=42u   pd=42u
+
+* ------------------------------------------------------------------------------
+* Replica follower
+* ------------------------------------------------------------------------------
+* One device at the pair's current, so its DC Vbe is the reference that the
+* bench offset in vtarget is set against
+xqr    vdd    vtarget  hold_r  vss  npn13G2  Nx=1
+xchr   hold_r  vss   cap_cmim  w=26u  l=26u
+xrlr   hold_r  ref   vss  rppd  w=1u  l=16.5u  b=0
+xcfr   ref     vss   cap_cmim  w=12u  l=12u
+xmsr   ref     vbd   vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=4   as=6p   ad=6p   ps=42u   pd=42u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+xcwip  ip  vss  cparasitic  c=1.5f
+xcwin  in  vss  cparasitic  c=1.5f
+xcwqp  qp  vss  cparasitic  c=1.5f
+xcwqn  qn  vss  cparasitic  c=1.5f
+
+.ends hq_detector

@@ -1,0 +1,113 @@
+=====================
+hasquad design review
+=====================
+
+The plan was reviewed before any design work, by reading and hand arithmetic
+on the kit's model cards, with no circuit simulated. A second reading of the
+plan and the specification found three more cases (S1 to S3). The table below
+keeps each failing case, its severity, the fix taken into the design, and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR1
+     - Coupling gates biased exactly at threshold give a half-wave rectified
+       channel current with no third harmonic, so the switch mixing makes no
+       fourth harmonic (estimated -32 to -50 dBm at 0.30 V per phase).
+     - blocks the design
+     - Coupling devices on the outer tank ends (0.45 V per side), gate-source
+       bias placed away from threshold after a sweep of bias and width.
+     - ``coupling_cell`` bench, ``fourth`` p4 rows
+   * - DR2
+     - At 20 um the quadrature injection ratio was 0.01 to 0.03, so tank
+       mismatch turned into several degrees of I/Q error and a second
+       harmonic only 7 dB below the fourth.
+     - loses spurs and I/Q phase
+     - Injection ratio of at least 0.15, printed by the coupling-cell bench.
+     - ``coupling_cell``, ``mismatch`` spurs row, ``fourth`` I/Q row
+   * - DR3
+     - DAC gates on the 50 uA reference diode let a bit switch dip ``vbn`` by
+       0.17 V, so the tail was at 74 % of its current when ``dec`` was
+       sampled and the search ended 7 codes high.
+     - loses swing and start-up
+     - ``vbn`` from a 1 mA diode leg with a MIM reservoir, four clock cycles
+       a bit.
+     - ``tail_step`` at ss_cold, ``whole`` swing row
+   * - DR4
+     - The search keeps the largest code below the trip point, so the
+       quantisation error runs from 0 to -1 LSB and the budget summed to
+       13.25 % against 12 %.
+     - loses swing
+     - Trip point half an LSB above the target swing, set in ``vtarget``.
+     - ``whole`` swing row, engine bench case on the final bit
+   * - DR5
+     - Band 1 tank parallel resistance of 118 ohm needs up to 14 mA, and a
+       10 mA full scale pinned the code at 31 with the swing up to 13 % low
+       at ss_cold.
+     - loses swing
+     - Parallel resistance planned per band, DAC full scale 16 mA, ``railed``
+       output at code 0 or 31.
+     - ``whole`` at ss_cold band 1, engine bench
+   * - DR6
+     - A 5 kohm bias on the combining node with about 2.5 pF settled in 47 ns.
+     - loses start-up
+     - Self-biased node shown settling, or at most 2 kohm in the replica
+       fallback. The engine holds code 31 after reset.
+     - ``startup`` lock row
+   * - DR7
+     - Without a coupling phase shift both quadrature senses can lock, and a
+       corner that lands in the other sense reads about 180 degrees.
+     - loses I/Q phase
+     - Ring order and source inductors select I leading Q, start-up run from
+       both senses.
+     - ``startup`` at ``kick`` of 1 and -1
+   * - DR8
+     - The run budget contradicted its own rate (170 to 340 CPU minutes).
+     - degrades margin
+     - One job per output point, every job's CPU time recorded.
+     - run budget note
+   * - DR9
+     - One emitter unit carried 9 mA at a code-28 peak, and with Nx of 2 the
+       emitter sat at 0.06 V at ss_cold, below the DAC's 0.10 V.
+     - loses swing at ss_cold
+     - Nx of at least 6, headroom redone at the 16 mA peak.
+     - ``fourth`` collector-emitter row, lowest emitter voltage printed
+   * - DR10
+     - The MIM spread and the comparator input range were misquoted.
+     - figures of the plan
+     - Corrected, input range is a design figure of the detector.
+     - ``detector`` bench at both extreme corners
+   * - S1
+     - Tuning, output power and I/Q phase are judged on the schematic only,
+       so 20 fF of layout load per end could pull band 1 below 27 GHz
+       unseen.
+     - loses tuning at layout
+     - Not built yet. A configuration of kind analog for the drawn core runs
+       ``tuning`` and ``fourth`` on its extracted netlist with schematic
+       tails. The layout and that configuration stand in the pending list.
+     - pending list
+   * - S2
+     - A search at one end of the tuning range, followed by a move of
+       ``vtune`` to the other end, changes the tank loss and moves the swing
+       by about 7 % with no new search.
+     - loses swing
+     - The search runs with ``vtune`` at mid-range, and the whole bench
+       reports the worst swing error at both ``vtune`` limits after each
+       search.
+     - ``whole`` swing at the tuning limits, own row ``swing_vtune``
+   * - S3
+     - With 8 cycles of wait the first decision came at 46 ns, before the
+       50 ns allowed for start-up, so a slow start could end a search 14 %
+       high.
+     - loses swing
+     - The engine holds code 31 for 16 cycles after reset, and the whole
+       bench starts from a supply ramp with ``rst_n`` released as the ramp
+       begins.
+     - engine bench, ``whole`` from a supply ramp

@@ -1,0 +1,66 @@
+# ==============================================================================
+# test_figures.py   Lock time and operating point on known waveforms
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from analysis import figures
+from analysis.harmonics import MeasureError
+
+FREQUENCY = 24e9
+
+
+def record(lock_at, stop, error_before=60.0, node_step_at=None):
+    """Four phases whose I/Q error jumps to zero at lock_at, node settling at node_step_at."""
+    time = np.arange(0.0, stop, 0.5e-12)
+    omega = 2 * np.pi * FREQUENCY
+    lag = np.radians(np.where(time < lock_at, 90.0 - error_before, 90.0))
+    node = np.full_like(time, 0.6)
+    if node_step_at is not None:
+        node = np.where(time < node_step_at, 0.5, 0.6)
+    return {
+        "time": time,
+        "v(xdut.ip)": 1.2 + 0.45 * np.cos(omega * time),
+        "v(xdut.in)": 1.2 - 0.45 * np.cos(omega * time),
+        "v(xdut.qp)": 1.2 + 0.45 * np.cos(omega * time - lag),
+        "v(xdut.qn)": 1.2 - 0.45 * np.cos(omega * time - lag),
+        "v(xdut.cmb)": node,
+        "v(out)": 0.02 * np.cos(4 * omega * time),
+    }
+
+
+def test_lock_time_follows_the_phase():
+    lock, error = figures.lock_time(record(12e-9, 30e-9), start=0.0)
+    assert lock == pytest.approx(12e-9 + 4 / FREQUENCY, abs=1.1 / FREQUENCY)
+    assert abs(error) < 0.1
+
+
+def test_lock_time_waits_for_the_node():
+    lock, _ = figures.lock_time(record(5e-9, 30e-9, node_step_at=20e-9), start=0.0)
+    assert lock == pytest.approx(20e-9 + 4 / FREQUENCY, abs=1.1 / FREQUENCY)
+
+
+def test_lock_time_counts_from_the_ramp():
+    early, _ = figures.lock_time(record(12e-9, 30e-9), start=0.0)
+    late, _ = figures.lock_time(record(12e-9, 30e-9), start=2e-9)
+    assert early - late == pytest.approx(2e-9, abs=1e-12)
+
+
+def test_reversed_sense_never_locks():
+    columns = record(40e-9, 30e-9, error_before=180.0)
+    with pytest.raises(MeasureError, match="not locked"):
+        figures.lock_time(columns, start=0.0)
+
+
+def test_operating_point_figures():
+    point = figures.operating_point(record(0.0, 4e-9), 1e-9, 4e-9)
+    assert point["f_ghz"] == pytest.approx(24.0, rel=1e-4)
+    assert point["swing_v"] == pytest.approx(0.90, rel=2e-3)
+    assert point["iq_error_deg"] == pytest.approx(0.0, abs=0.05)
+    assert point["p4_dbm"] == pytest.approx(10 * np.log10(0.02 ** 2 / 100 / 1e-3), abs=0.05)
+
+
+@pytest.mark.parametrize("swing, expected", [(0.99, 10.0), (0.81, -10.0)])
+def test_swing_error_sign(swing, expected):
+    assert figures.swing_error_pct(swing) == pytest.approx(expected)

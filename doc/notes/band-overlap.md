@@ -1,0 +1,7 @@
+# Gap between the bands
+
+The first bank sizing scaled the bank MIMs and switches to 0.78 of 16, 32 and 64 fF and added 22 fF of fixed MIM on each end, to move the extreme codes onto 19.9 and 28.4 GHz. The tuning table from core_osc at tt (7 mA tails, schematic) then gave 19.58 to 23.16 GHz in band 0 and 23.57 to 28.59 GHz in band 1, a gap of 0.4 GHz between the bands.
+
+The cause is that each band must span the whole capacitance ratio of 1.55 on its own, and band 0 also carries the off capacitance of the band switch (about 28 fF referred to an end with a 440 um switch). Trimming the bank and padding the ends narrowed each band below the step between the two inductances.
+
+The fix removes the padding, restores the 16, 32 and 64 fF bank with 16, 32 and 64 um switches, widens the varactors to 10 um and narrows the band switch to 300 um (2.1 ohm at tt). With the final cells, core_osc (7 mA tails, 5 ns runs) gives 19.15 to 23.70 and 22.56 to 28.66 GHz at tt, 18.72 to 23.45 and 21.90 to 28.30 GHz at ss_cold, and 19.62 to 23.89 and 23.14 to 28.93 GHz at ff_hot. The narrowest overlap between the bands is 0.75 GHz at ff_hot.
