@@ -9,7 +9,6 @@ from pathlib import Path
 from analysis.rawfile import read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
-STDCELLS = "sg13g2_stdcell.spice"
 RUN_LIMIT_SECONDS = 3000
 
 
@@ -19,7 +18,7 @@ class SimulationError(Exception):
 
 def environment():
     """Header, netlist, run folder and supply that signoff hands a command bench."""
-    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT")
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         raise SimulationError(f"not run by signoff, missing {' '.join(missing)}")
@@ -29,6 +28,8 @@ def environment():
         "folder": Path(os.environ["SIGNOFF_DIR"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "stdcells": (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref"
+                     / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"),
     }
 
 
@@ -37,7 +38,7 @@ def deck_text(title, env, body, control):
              f".include {env['header']}",
              f".include {env['netlist']}",
              f".include {ROOT / 'top' / 'hasquad.spice'}",
-             f".include {STDCELLS}",
+             f".include {env['stdcells']}",
              ".options reltol=1e-4 method=gear",
              body.strip(),
              ".control",

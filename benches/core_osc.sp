@@ -5,7 +5,7 @@
 .param band  = 0
 .param bank  = 7
 .param vtune = 0.15
-.param itail = 6m
+.param itail = 12m
 .param kick  = 1
 .param tstop = 10n
 .param twin  = 2n
@@ -58,7 +58,7 @@ XDqn    qn  vss  cparasitic  c=5f
 * Bench tail and start-up kick
 * ------------------------------------------------------------------------------
 * Ideal current sinks stand in for the hq_tail DACs in this block bench only.
-* 6 mA gives about 0.90 V differential peak at tt in band 0.
+* 12 mA gives about 1.3 V differential peak at tt in band 0, bank 7.
 Iti     tail_i  vss  {itail}
 Itq     tail_q  vss  {itail}
 

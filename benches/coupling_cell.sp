@@ -5,7 +5,7 @@
 .param wc    = 32
 .param vcm   = 0.6
 .param acpl  = 1
-.param amp   = 0.45
+.param amp   = 0.65
 .param rs    = 130
 .param fosc  = 24g
 .param tstop = 4n
@@ -186,7 +186,7 @@ foreach av $alist
   let ipos  = vecmax(i(vm1)*m)*1e3
   let ineg  = vecmin(i(vm1)*m)*1e3
   echo "sweep  32  0  $&target  $&p4  $&ratio  $&quad  $&vcmb  $&ipos  $&ineg  $&vend"
-  if target eq 0.45
+  if target eq 0.65
     set sel_p4   = "$&p4"
     set sel_quad = "$&quad"
     set sel_cmb  = "$&vcmb"
@@ -196,7 +196,7 @@ foreach av $alist
   destroy all
 end
 
-* Chosen point: self-biased, 32 um, 0.45 V at the ends
+* Chosen point: self-biased, 32 um, 0.65 V at the ends
 echo "p4_dbm = $sel_p4"
 echo "injection_ratio = $sel_quad"
 echo "cmb_v = $sel_cmb"

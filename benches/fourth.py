@@ -4,9 +4,14 @@
 #
 # Command bench. It tunes band, bank and vtune to fout/4 with short runs at a
 # nominal tail code, then runs once more while it plays the engine's search in
-# the control block: each bit is tried for four clock cycles and cleared when
-# the comparator reads the swing above the trip point at the falling edge.
-# The figures come from a window after the search.
+# the control block: each bit is tried and cleared when the comparator reads
+# the swing above the trip point at a falling clock edge. The figures come
+# from a window after the search.
+#
+# A bit is tried for two clock cycles here, not the engine's four, to keep
+# fifteen jobs inside the CI budget. The detector settles within 6 ns of a
+# step (detector bench), so the decision is the same. The whole bench runs
+# the engine itself at its own timing.
 
 import os
 import sys
@@ -21,20 +26,21 @@ from analysis.harmonics import MeasureError  # noqa: E402
 
 CLOCK_NS = 4.0
 CLOCK_DELAY_NS = 0.5
-HOLD_CYCLES = 4
-BIT_CYCLES = 4
-SETTLE_NS = 4.0
+HOLD_CYCLES = 1
+BIT_CYCLES = 2
+SETTLE_NS = 3.0
 WINDOW_NS = 1.5
 TUNE_STOP_NS = 3.0
 TUNE_RUNS = 7
-NOMINAL_CODE = 20
+NOMINAL_CODE = 16
 VTUNE_MARGIN = 0.15
 
-# band, bank and mid-vtune frequency at tt, a first guess that each run corrects
-PLAN_GHZ = {(0, 7): 20.6, (0, 6): 21.1, (0, 5): 21.6, (0, 4): 22.2,
-            (0, 3): 22.8, (0, 2): 23.4, (0, 1): 24.1, (0, 0): 24.8,
-            (1, 7): 23.5, (1, 6): 24.1, (1, 5): 24.7, (1, 4): 25.4,
-            (1, 3): 26.1, (1, 2): 26.8, (1, 1): 27.6, (1, 0): 28.4}
+# band, bank and mid-vtune frequency at tt, a first guess that each run
+# corrects. Band 1 below 25 GHz needs more tail current than the DAC gives
+# for the swing target, so its larger banks are left out.
+PLAN_GHZ = {(0, 7): 20.5, (0, 6): 21.0, (0, 5): 21.4, (0, 4): 21.9,
+            (0, 3): 22.4, (0, 2): 22.8, (0, 1): 23.3, (0, 0): 23.8,
+            (1, 3): 25.3, (1, 2): 26.1, (1, 1): 27.0, (1, 0): 28.0}
 
 SAVED = ("v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.icp) v(xdut.icn) "
          "v(xdut.qcp) v(xdut.qcn) v(xdut.tail_i) v(xdut.tail_q) v(xdut.cmb) "
@@ -83,30 +89,41 @@ def tune_run(env, band, bank, vtune, index):
     return point["f_ghz"]
 
 
+def secant(point_a, point_b, target_ghz):
+    (vtune_a, f_a), (vtune_b, f_b) = point_a, point_b
+    return vtune_a + (vtune_b - vtune_a) * (target_ghz - f_a) / (f_b - f_a)
+
+
 def tune(env, target_ghz):
     """Band, bank and vtune for target_ghz, from at most TUNE_RUNS runs."""
     low, high = VTUNE_MARGIN, env["vdd"] - VTUNE_MARGIN
     middle = 0.5 * (low + high)
     scale = 1.0
-    tried = {}
-    setting = None
+    tried = set()
     runs = 0
-    while runs < TUNE_RUNS:
-        setting = min(PLAN_GHZ, key=lambda key: abs(PLAN_GHZ[key] * scale - target_ghz)
-                      + (0.01 if key in tried else 0.0))
-        if setting in tried:
-            break
+    while runs + 2 <= TUNE_RUNS:
+        untried = [key for key in PLAN_GHZ if key not in tried]
+        setting = min(untried, key=lambda key: abs(PLAN_GHZ[key] * scale - target_ghz))
+        tried.add(setting)
         band, bank = setting
+
         f_middle = tune_run(env, band, bank, middle, runs)
-        runs += 1
-        tried[setting] = f_middle
         scale = f_middle / PLAN_GHZ[setting]
         edge = high if target_ghz > f_middle else low
-        f_edge = tune_run(env, band, bank, edge, runs)
-        runs += 1
-        if min(f_middle, f_edge) <= target_ghz <= max(f_middle, f_edge):
-            vtune = middle + (edge - middle) * (target_ghz - f_middle) / (f_edge - f_middle)
-            return band, bank, vtune, runs
+        f_edge = tune_run(env, band, bank, edge, runs + 1)
+        runs += 2
+        if not min(f_middle, f_edge) <= target_ghz <= max(f_middle, f_edge):
+            continue
+
+        # one secant step inside the bracket, then a second where a run is left
+        points = [(middle, f_middle), (edge, f_edge)]
+        vtune = secant(points[0], points[1], target_ghz)
+        if runs < TUNE_RUNS:
+            f_vtune = tune_run(env, band, bank, vtune, runs)
+            runs += 1
+            partner = points[0] if (f_vtune - target_ghz) * (f_middle - target_ghz) < 0 else points[1]
+            vtune = secant((vtune, f_vtune), partner, target_ghz)
+        return band, bank, vtune, runs
     raise MeasureError(f"no band and bank reach {target_ghz:.3f} GHz in {runs} runs")
 
 
@@ -115,20 +132,15 @@ def tune(env, target_ghz):
 # ------------------------------------------------------------------------------
 
 def search_control(vdd):
-    """Control block that holds code 31, then tries each bit from the MSB."""
+    """Control block that holds the first trial, 10000, then decides each bit from the MSB."""
     hold_end = CLOCK_DELAY_NS + HOLD_CYCLES * CLOCK_NS
     samples = [hold_end + (position + 1) * BIT_CYCLES * CLOCK_NS - CLOCK_NS / 2
                for position in range(5)]
     stop_ns = samples[-1] + SETTLE_NS + WINDOW_NS
 
-    lines = [f"save {SAVED}", f"stop when time = {hold_end:.4f}n"]
+    lines = [f"save {SAVED}"]
     lines += [f"stop when time = {sample:.4f}n" for sample in samples]
-    lines += [f"tran 0.5p {stop_ns:.4f}n",
-              "* hold over, first trial 10000",
-              "alter vcode3 dc = 0", "alter vcode2 dc = 0",
-              "alter vcode1 dc = 0", "alter vcode0 dc = 0",
-              "let code = 16",
-              "resume"]
+    lines += [f"tran 0.5p {stop_ns:.4f}n", "let code = 16"]
     for bit in reversed(range(5)):
         lines += [f"* decision on bit {bit}",
                   "let decision = v(dec)[length(v(dec)) - 1]",
@@ -148,7 +160,7 @@ def search(env, band, bank, vtune):
     vdd = env["vdd"]
     control, last_ns, stop_ns = search_control(vdd)
     text, columns = spicerun.run("search", "tail code search", env,
-                                 body(vdd, band, bank, 31, vtune), control,
+                                 body(vdd, band, bank, 16, vtune), control,
                                  raw="search.raw")
     return int(spicerun.printed(text, "searched_code")), columns, last_ns, stop_ns
 

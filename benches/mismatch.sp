@@ -3,9 +3,9 @@
 * mismatch.sp   Second and sixth harmonics against the fourth
 * ==============================================================================
 
-.param vtune_v = 0.6  clk_delay = 0.5n
-.param band = 0  bank2 = 0  bank1 = 0  bank0 = 1
-.param code4 = 1  code3 = 0  code2 = 1  code1 = 0  code0 = 0
+.param vtune_v = 0.73  clk_delay = 0.5n
+.param band = 0  bank2 = 0  bank1 = 0  bank0 = 0
+.param code4 = 0  code3 = 1  code2 = 0  code1 = 1  code0 = 1
 
 Vdd   vdd  0  {vdd}
 .include benches/include/io.inc
@@ -20,7 +20,7 @@ Ikick  0  xdut.ip  PULSE(0 2m 50p 10p 10p 20p 1)
 
 .control
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out) v(xdut.cmb)
-tran 0.5p 8n
+tran 0.5p 6n
 write mismatch.raw
 .endc
 

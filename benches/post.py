@@ -52,7 +52,7 @@ WHOLE_WINDOWS = {
     0: {"mid": (157.0e-9, 158.5e-9), "low": (162.0e-9, 163.5e-9), "high": (167.0e-9, 168.5e-9)},
     1: {"mid": (266.0e-9, 267.5e-9), "low": (271.0e-9, 272.5e-9), "high": (276.0e-9, 277.5e-9)},
 }
-RAMP_END = 1e-9
+RAMP_END = 2e-9
 
 
 def logic_level(columns, name, start, stop):
@@ -71,17 +71,18 @@ def code_in(columns, start, stop):
     return sum(logic_level(columns, f"v(code{bit})", start, stop) << bit for bit in range(5))
 
 
-def first_trial(columns):
-    """Time after the ramp when the code first leaves full scale."""
+def first_decision(columns):
+    """Time when the code first leaves the start-up code 10000, that is, the first decision."""
     time = columns["time"]
     after = time > RAMP_END
     level = 0.5 * columns["v(vdd)"][after]
-    full = np.ones(np.count_nonzero(after), dtype=bool)
+    start = np.ones(np.count_nonzero(after), dtype=bool)
     for bit in range(5):
-        full &= columns[f"v(code{bit})"][after] > level
-    left = np.nonzero(~full)[0]
-    if len(left) == 0:
-        raise MeasureError("the code never left full scale")
+        high = columns[f"v(code{bit})"][after] > level
+        start &= high if bit == 4 else ~high
+    left = np.nonzero(~start)[0]
+    if len(left) == 0 or not start[0]:
+        raise MeasureError("the code does not start at 10000 and then leave it")
     return time[after][left[0]]
 
 
@@ -110,7 +111,7 @@ def whole(folder):
     print(f"swing_error_pct = {abs(harmonics.worst(mid, 'magnitude')):.3f}")
     print(f"swing_vtune_error_pct = {abs(harmonics.worst(every, 'magnitude')):.3f}")
     print(f"p4_dbm = {harmonics.worst([errors[band, 'p4'] for band in WHOLE_WINDOWS], 'low'):.3f}")
-    print(f"first_trial_ns = {first_trial(columns) * 1e9:.3f}")
+    print(f"first_decision_ns = {first_decision(columns) * 1e9:.3f}")
 
 
 BENCHES = {"tuning": tuning, "mismatch": mismatch, "startup": startup, "whole": whole}

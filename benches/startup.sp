@@ -5,9 +5,9 @@
 
 .param kick = 1
 .param vtune_v = {vdd / 2}  clk_delay = 1n
-.param band = 0  bank2 = 0  bank1 = 0  bank0 = 1
-.param code4 = 1  code3 = 1  code2 = 1  code1 = 1  code0 = 1
-.param quarter = {0.25 / 24g}
+.param band = 0  bank2 = 0  bank1 = 0  bank0 = 0
+.param code4 = 1  code3 = 0  code2 = 0  code1 = 0  code0 = 0
+.param quarter = {0.25 / 24g}  kick_at = 6n
 
 Vdd   vdd  0  PWL(0 0 1n {vdd})
 .include benches/include/io.inc
@@ -18,13 +18,12 @@ Vdd   vdd  0  PWL(0 0 1n {vdd})
 * ------------------------------------------------------------------------------
 * Tank noise and starting sense
 * ------------------------------------------------------------------------------
-* Seeded Gaussian current across each tank, 8 uA rms in 1 ps steps, about
-* the thermal noise of a 120 ohm tank over that bandwidth. The kick pulses
-* reach Q a quarter period after I (kick = 1) or before it (kick = -1).
-Inoise_i  xdut.ip  xdut.in  dc 0  trrandom(2 1p 0 8u 0)
-Inoise_q  xdut.qp  xdut.qn  dc 0  trrandom(2 1p 0 8u 0)
-Ikick_i   0  xdut.ip  PULSE(0 1m {1n + quarter} 5p 5p 10p 1)
-Ikick_q   0  xdut.qp  PULSE(0 1m {1n + quarter + kick * quarter} 5p 5p 10p 1)
+* Seeded noise runs over the first 20 ns. The kick pulses come once the
+* bias is up and reach Q a quarter period after I (kick = 1) or a quarter
+* period before it (kick = -1).
+.include benches/include/tank_noise.inc
+Ikick_i   0  xdut.ip  PULSE(0 1m {kick_at + quarter} 5p 5p 10p 1)
+Ikick_q   0  xdut.qp  PULSE(0 1m {kick_at + quarter + kick * quarter} 5p 5p 10p 1)
 
 .options reltol=1e-4 method=gear
 

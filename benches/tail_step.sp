@@ -44,8 +44,9 @@ xb0  c0  s0  vdd  vss  sg13g2_buf_4
 * ------------------------------------------------------------------------------
 * Each tail sinks the joined emitters of an Nx = 6 pair with its bases and
 * collectors at vdd, so the node sits at VDD less Vbe at half the tail current
-* each (0.31 V at tt, 0.15 V at ss_cold at full scale), the DC level of the oscillator's
-* emitters without swing. The I tail is measured, the Q tail loads vbn.
+* each (0.27 V at tt, 0.12 V at ss_cold at full scale), the DC level of the
+* oscillator's emitters without swing. The I tail is measured, the Q tail
+* loads vbn.
 xti   vdd  vss  ti  vbn  c4 c3 c2 c1 c0  hq_tail
 xtq   vdd  vss  tq  vbn  c4 c3 c2 c1 c0  hq_tail
 
@@ -90,6 +91,7 @@ let clear_error_pct   = 100*(ia_8_4ns - ia_8)/ia_8
 let vbn_dip_pct       = 100*(vbn_settled - vbn_low)/vbn_settled
 let clear_dip_pct     = 100*(vbn_settled - vbn_low_b)/vbn_settled
 let full_scale_ma     = 1000*ia_31
+let lsb_ma            = full_scale_ma/31
 let code16_ma         = 1000*ia_16
 let code24_ma         = 1000*ia_24
 let code8_ma          = 1000*ia_8
@@ -103,6 +105,7 @@ echo "clear_error_pct = $&clear_error_pct"
 echo "vbn_dip_pct = $&vbn_dip_pct"
 echo "clear_dip_pct = $&clear_dip_pct"
 echo "full_scale_ma = $&full_scale_ma"
+echo "lsb_ma = $&lsb_ma"
 echo "code16_ma = $&code16_ma"
 echo "code24_ma = $&code24_ma"
 echo "code8_ma = $&code8_ma"

@@ -18,17 +18,18 @@ xbrst  rst_n   rst_s  vdl 0  sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * Schedule
 * ------------------------------------------------------------------------------
-* The windows in benches/post.py follow these times. Band 0 is searched with
-* vtune at mid-range, then vtune visits both limits, then band 1 is searched
-* and visited the same way.
+* The windows in benches/post.py follow these times. Band 0 bank 0 is
+* searched with vtune at mid-range, then vtune visits both limits, then band 1
+* bank 1 is searched and visited the same way.
 Vtune  vts  0  PWL(0 {vmid} 159n {vmid} 159.2n {vlow} 164n {vlow}
 +                               164.2n {vhigh} 169n {vhigh} 169.2n {vmid}
 +                               268n {vmid} 268.2n {vlow} 273n {vlow} 273.2n {vhigh})
 Vband  band_s  0  PWL(0 0 169n 0 169.1n {vdd})
 xbband   band   band_s   vdl 0  sg13g2_buf_1
+Vbank  bank_s  0  PWL(0 0 169n 0 169.1n {vdd})
 xbbank2  bank2  0        vdl 0  sg13g2_buf_1
-xbbank1  bank1  vdl      vdl 0  sg13g2_buf_1
-xbbank0  bank0  vdl      vdl 0  sg13g2_buf_1
+xbbank1  bank1  0        vdl 0  sg13g2_buf_1
+xbbank0  bank0  bank_s   vdl 0  sg13g2_buf_1
 
 .include benches/include/io.inc
 .include benches/include/engine_cosim.inc
@@ -38,11 +39,8 @@ xbbank0  bank0  vdl      vdl 0  sg13g2_buf_1
 xengine  vdl 0 clk rst_n band bank2 bank1 bank0 dec
 +        code4 code3 code2 code1 code0 busy railed  hq_cal_engine
 
-* Seeded Gaussian current across each tank, 8 uA rms in 1 ps steps, about
-* the thermal noise of a 120 ohm tank over that bandwidth, starts the
-* oscillators as the supply comes up.
-Inoise_i  xdut.ip  xdut.in  dc 0  trrandom(2 1p 0 8u 0)
-Inoise_q  xdut.qp  xdut.qn  dc 0  trrandom(2 1p 0 8u 0)
+* seeded tank noise over the first 20 ns
+.include benches/include/tank_noise.inc
 
 .options reltol=1e-4 method=gear
 

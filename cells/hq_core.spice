@@ -8,24 +8,27 @@
 * ------------------------------------------------------------------------------
 * Cross-coupled pairs
 * ------------------------------------------------------------------------------
-* Nx of 6 keeps the 16 mA full-scale peak under 2.7 mA per emitter unit.
+* Nx of 6 keeps the tail peak under 2.7 mA per emitter unit up to 16 mA.
 * Each base is fed from the opposite end through Cc. Cc against the base
-* input capacitance divides the end swing by about 0.35, which keeps the
-* base-collector forward bias near 0.5 V at the collector tap. The 4.3 kohm
-* base returns hold the emitters one Vbe below VDD.
+* input capacitance divides the end swing by about 0.23, which with the
+* collector taps at 0.61 keeps the base-collector forward bias near 0.5 V at
+* 1.3 V differential peak. A divider near 0.2 lets the coupling network pull
+* the cores out of quadrature, so Cc is not made smaller.
+* The short base returns keep the base current drop small, so the emitters
+* stay above the 0.10 V that the tail DAC needs at ss_cold.
 XQip    icp  bip  tail_i  vss  npn13G2  Nx=6
 XQin    icn  bin  tail_i  vss  npn13G2  Nx=6
-XCcip   in   bip  cap_cmim  w=4.45u  l=4.45u
-XCcin   ip   bin  cap_cmim  w=4.45u  l=4.45u
-XRbip   vdd  bip  vss  rppd  w=0.5u  l=8u
-XRbin   vdd  bin  vss  rppd  w=0.5u  l=8u
+XCcip   in   bip  cap_cmim  w=3.3u   l=3.3u
+XCcin   ip   bin  cap_cmim  w=3.3u   l=3.3u
+XRbip   vdd  bip  vss  rppd  w=0.5u  l=3u
+XRbin   vdd  bin  vss  rppd  w=0.5u  l=3u
 
 XQqp    qcp  bqp  tail_q  vss  npn13G2  Nx=6
 XQqn    qcn  bqn  tail_q  vss  npn13G2  Nx=6
-XCcqp   qn   bqp  cap_cmim  w=4.45u  l=4.45u
-XCcqn   qp   bqn  cap_cmim  w=4.45u  l=4.45u
-XRbqp   vdd  bqp  vss  rppd  w=0.5u  l=8u
-XRbqn   vdd  bqn  vss  rppd  w=0.5u  l=8u
+XCcqp   qn   bqp  cap_cmim  w=3.3u   l=3.3u
+XCcqn   qp   bqn  cap_cmim  w=3.3u   l=3.3u
+XRbqp   vdd  bqp  vss  rppd  w=0.5u  l=3u
+XRbqn   vdd  bqn  vss  rppd  w=0.5u  l=3u
 
 * ------------------------------------------------------------------------------
 * Varactors
@@ -104,8 +107,8 @@ XRwqn   cwqn  vss  vss  rppd  w=0.5u  l=10u
 * 1.0 V at typical). Coupling the drains through MIMs with cmb held lower gave
 * more fourth harmonic, but the two cores then locked in phase or in antiphase
 * instead of in quadrature.
-* Both quadrature senses are stable with this network. A start from the wrong
-* sense stays there.
+* Both quadrature senses are stable in band 1 with this network, and a start
+* from the wrong sense stays there. Band 0 turns to I leading on its own.
 XK1     ip   qp   s1   vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8  as=7.28p  ad=6.08p  ps=43.6u  pd=35u
 XK2     qp   in   s2   vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8  as=7.28p  ad=6.08p  ps=43.6u  pd=35u
 XK3     in   qn   s3   vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8  as=7.28p  ad=6.08p  ps=43.6u  pd=35u

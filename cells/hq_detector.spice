@@ -16,10 +16,12 @@ xqin   vdd    in     hold_i  vss  npn13G2  Nx=1
 * the node down at 0.1 V/ns when the swing falls
 xchi   hold_i  vss   cap_cmim  w=26u  l=26u
 
-* Level shift of 0.45 V at 100 uA (17 squares plus heads). The rppd drop grows
-* with its voltage to the substrate, so det moves only 0.8 V per volt of swing.
-* ref is shifted the same way, so the trip point holds.
-xrli   hold_i  det   vss  rppd  w=1u  l=16.5u  b=0
+* Level shift of about 0.56 V at 100 uA (21 squares plus heads). At the trip
+* swing det sits near 0.29 V at ss_cold and 0.56 V at ff_hot, inside the
+* comparator's input range. The rppd drop grows with its voltage to the
+* substrate, so det moves only 0.75 V per volt of swing. ref is shifted the
+* same way, so the trip holds.
+xrli   hold_i  det   vss  rppd  w=1u  l=21u    b=0
 * Ripple filter and kickback store
 xcfi   det     vss   cap_cmim  w=12u  l=12u
 xmsi   det     vbd   vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=4   as=6p   ad=6p   ps=42u   pd=42u
@@ -30,7 +32,7 @@ xmsi   det     vbd   vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=4   as=6p   ad=6p  
 xqqp   vdd    qp     hold_q  vss  npn13G2  Nx=1
 xqqn   vdd    qn     hold_q  vss  npn13G2  Nx=1
 xchq   hold_q  vss   cap_cmim  w=26u  l=26u
-xrlq   hold_q  detq  vss  rppd  w=1u  l=16.5u  b=0
+xrlq   hold_q  detq  vss  rppd  w=1u  l=21u    b=0
 xcfq   detq    vss   cap_cmim  w=12u  l=12u
 xmsq   detq    vbd   vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=4   as=6p   ad=6p   ps=42u   pd=42u
 
@@ -41,7 +43,7 @@ xmsq   detq    vbd   vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=4   as=6p   ad=6p  
 * bench offset in vtarget is set against
 xqr    vdd    vtarget  hold_r  vss  npn13G2  Nx=1
 xchr   hold_r  vss   cap_cmim  w=26u  l=26u
-xrlr   hold_r  ref   vss  rppd  w=1u  l=16.5u  b=0
+xrlr   hold_r  ref   vss  rppd  w=1u  l=21u    b=0
 xcfr   ref     vss   cap_cmim  w=12u  l=12u
 xmsr   ref     vbd   vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=4   as=6p   ad=6p   ps=42u   pd=42u
 

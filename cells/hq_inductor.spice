@@ -3,9 +3,10 @@
 * ==============================================================================
 *
 * Each half runs from the end through the collector tap and the switch tap to
-* the centre tap. Differential inductance is 457 pH between the ends (band 0)
-* and 350 pH with sp shorted to sn (band 1). The collector taps sit at 0.70 of
-* the end voltage in band 0 and 0.61 in band 1.
+* the centre tap. Differential inductance is 440 pH between the ends (band 0)
+* and 350 pH with sp shorted to sn (band 1). The collector taps sit at 0.61 of
+* the end voltage in band 0 and 0.51 in band 1, low enough to hold the
+* base-collector forward bias near 0.5 V at 1.3 V differential peak.
 *
 * Q is 10 at 24 GHz in every segment, set by a fixed series resistance of
 * omega*L/10 at 24 GHz. The resistance does not track frequency, so Q scales
@@ -17,21 +18,21 @@
 * ------------------------------------------------------------------------------
 * Positive half
 * ------------------------------------------------------------------------------
-Lpo   ep    xpo   68.5p
-Rpo   xpo   cp    1.033
-Lpm   cp    xpm   106.5p
-Rpm   xpm   sp    1.606
-Lpi   sp    xpi   53.5p
-Rpi   xpi   ct    0.807
+Lpo   ep    xpo   85p
+Rpo   xpo   cp    1.282
+Lpm   cp    xpm   90p
+Rpm   xpm   sp    1.357
+Lpi   sp    xpi   45p
+Rpi   xpi   ct    0.679
 
 * ------------------------------------------------------------------------------
 * Negative half
 * ------------------------------------------------------------------------------
-Lno   en    xno   68.5p
-Rno   xno   cn    1.033
-Lnm   cn    xnm   106.5p
-Rnm   xnm   sn    1.606
-Lni   sn    xni   53.5p
-Rni   xni   ct    0.807
+Lno   en    xno   85p
+Rno   xno   cn    1.282
+Lnm   cn    xnm   90p
+Rnm   xnm   sn    1.357
+Lni   sn    xni   45p
+Rni   xni   ct    0.679
 
 .ends hq_inductor

@@ -10,8 +10,8 @@
 * One device a bit, 40 um (8 fingers of 5 um) per LSB at L = 0.13 um. Minimum
 * length keeps the gate charge that a switching bit takes from vbn small. A
 * longer channel buys little headroom, because DIBL rather than overdrive sets
-* the slope below 0.3 V. With the drain at 0.15 V, code 31 at ss_cold gives
-* 74 % of its tt current.
+* the slope below 0.3 V. With the drain at 0.12 V, code 31 at ss_cold gives
+* 72 % of its tt current.
 xm4  tail  g4  vss  vss  sg13_lv_nmos  w=640u  l=0.13u  ng=128  as=192p   ad=192p   ps=768u  pd=768u
 xm3  tail  g3  vss  vss  sg13_lv_nmos  w=320u  l=0.13u  ng=64   as=96p    ad=96p    ps=384u  pd=384u
 xm2  tail  g2  vss  vss  sg13_lv_nmos  w=160u  l=0.13u  ng=32   as=48p    ad=48p    ps=192u  pd=192u

@@ -24,8 +24,12 @@ module hq_cal #(
         DONE
     } state_t;
 
-    localparam logic [4:0] FULL_SCALE = 5'b11111;
+    localparam logic [4:0] FULL_SCALE  = 5'b11111;
     localparam logic [4:0] FIRST_TRIAL = 5'b10000;
+
+    // The start-up hold uses the first trial code, not full scale. Full scale
+    // is 26 mA at tt and 34 mA at ff_hot, which drives the tanks far past the
+    // swing target, while half scale starts both oscillators at every corner.
 
     // --------------------------------------------------------------------------
     // Reset synchroniser
@@ -98,7 +102,7 @@ module hq_cal #(
             state  <= HOLD;
             count  <= '0;
             trial  <= FIRST_TRIAL;
-            code   <= FULL_SCALE;
+            code   <= FIRST_TRIAL;
             busy   <= 1'b1;
             railed <= 1'b0;
         end else begin
@@ -107,7 +111,6 @@ module hq_cal #(
                     if (count == 5'(HOLD_CYCLES - 1)) begin
                         state <= SEARCH;
                         count <= '0;
-                        code  <= FIRST_TRIAL;
                     end else begin
                         count <= count + 5'd1;
                     end

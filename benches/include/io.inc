@@ -10,8 +10,8 @@
 * Calibration references
 * ------------------------------------------------------------------------------
 
-.param trip_amplitude = 0.4625
-.param target_offset  = 0.0
+.param trip_amplitude = 0.660
+.param target_offset  = 0.0637
 
 Edl      vdl   0      vdd 0  1
 Biref    vdd   iref   I = 50u * min(1, max(0, v(vdd) / {vdd}))

@@ -115,26 +115,27 @@ module tb_hq_cal;
         bank  = 3'bxxx;
         #(PERIOD_NS / 8);
         watching = 1'b1;
-        check(code === 5'b11111 && busy === 1'b1 && railed === 1'b0,
+        check(code === 5'b10000 && busy === 1'b1 && railed === 1'b0,
               $sformatf("%s: outputs in reset %b %b %b", name, code, busy, railed));
         wait_cycles(3);
         @(negedge clk);
         band  = 1'b0;
         bank  = 3'd0;
         rst_n = 1'b1;
-        while (code === 5'b11111 && held < TIMEOUT) begin
+        while (code === 5'b10000 && held < TIMEOUT) begin
             @(posedge clk);
             #(PERIOD_NS / 4);
             held++;
         end
-        check(held >= HOLD_CYCLES, $sformatf("%s: full scale held for %0d cycles", name, held));
-        check(code === 5'b10000 && busy === 1'b1, $sformatf("%s: first trial %b", name, code));
+        check(held == 2 + HOLD_CYCLES + BIT_CYCLES,
+              $sformatf("%s: first trial held for %0d cycles", name, held));
+        check(busy === 1'b1, $sformatf("%s: not busy after the first decision", name));
         while (busy === 1'b1 && searching < TIMEOUT) begin
             @(posedge clk);
             #(PERIOD_NS / 4);
             searching++;
         end
-        check(searching == 5 * BIT_CYCLES, $sformatf("%s: search took %0d cycles", name, searching));
+        check(searching == 4 * BIT_CYCLES, $sformatf("%s: search took %0d cycles", name, searching));
         finish_search(target < 0 ? 0 : target, name);
     endtask
 

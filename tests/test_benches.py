@@ -1,0 +1,68 @@
+# ==============================================================================
+# test_benches.py   Bench helpers on known values
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import fourth  # noqa: E402
+import post  # noqa: E402
+
+from analysis.harmonics import MeasureError  # noqa: E402
+
+
+def test_secant_lands_on_a_line():
+    assert fourth.secant((0.2, 23.0), (1.0, 25.0), 24.0) == pytest.approx(0.6)
+    assert fourth.secant((1.0, 25.0), (0.2, 23.0), 24.0) == pytest.approx(0.6)
+
+
+def stress_columns(first_high):
+    time = np.linspace(0, 1e-9, 200)
+    high, low = np.full_like(time, 1.45), np.full_like(time, 1.30)
+    columns = {"time": time,
+               "v(xdut.tail_i)": np.full_like(time, 0.20),
+               "v(xdut.tail_q)": np.full_like(time, 0.25)}
+    columns["v(xdut.icp)"], columns["v(xdut.qcp)"] = (high, low) if first_high else (low, high)
+    columns["v(xdut.icn)"] = columns["v(xdut.qcn)"] = np.full_like(time, 1.0)
+    return columns
+
+
+@pytest.mark.parametrize("first_high", [True, False])
+def test_stress_takes_the_worst_pair_either_way(first_high):
+    vce, emitter = fourth.stress(stress_columns(first_high), 0.0, 1e-9)
+    expected = 1.45 - (0.20 if first_high else 0.25)
+    assert vce == pytest.approx(expected)
+    assert emitter == pytest.approx(0.20)
+
+
+def test_search_samples_every_bit_once():
+    control, last, stop = fourth.search_control(1.2)
+    assert control.count("resume") == 5
+    assert control.count("let decision") == 5
+    assert stop > last
+
+
+def test_supply_power_of_a_known_current():
+    time = np.linspace(0, 1e-9, 101)
+    columns = {"time": time, "i(vdd)": np.full_like(time, -0.02)}
+    assert fourth.supply_mw(columns, 0.0, 1e-9, 1.2) == pytest.approx(24.0)
+
+
+def logic_columns(level):
+    time = np.linspace(0, 10e-9, 11)
+    return {"time": time, "v(vdd)": np.full_like(time, 1.2), "v(busy)": level(time)}
+
+
+def test_logic_level_reads_a_steady_level():
+    assert post.logic_level(logic_columns(lambda t: np.full_like(t, 1.2)), "v(busy)", 2e-9, 5e-9) == 1
+    assert post.logic_level(logic_columns(lambda t: np.zeros_like(t)), "v(busy)", 2e-9, 5e-9) == 0
+
+
+def test_logic_level_refuses_a_moving_level():
+    moving = logic_columns(lambda t: np.where(t < 4e-9, 0.0, 1.2))
+    with pytest.raises(MeasureError):
+        post.logic_level(moving, "v(busy)", 2e-9, 6e-9)

@@ -25,3 +25,5 @@ The self-biased node settles at 1.02 V, the channels conduct both ways with equa
 The AC-coupled arrangement was then tried in the core (core_osc at tt, on a scratch copy of hq_core with the drains coupled through 1 pF and cmb held at 0.6 to 1.08 V through 2 kohm). The two oscillators locked in phase or in antiphase at every bias, never in quadrature. The drains see no DC drain-source voltage there, so the channels act as gate-modulated resistors to an AC ground and give no quadrature injection. The fallback is therefore not used.
 
 The operating point chosen is the self-biased node with 32 um devices (injection ratio 0.37, above 0.15 with margin for mismatch). It is the only zero-bias arrangement that locks in quadrature. Its fourth harmonic needs a larger end swing than the 0.45 V per side of the architecture (section 4). At 32 um, self-biased, the same bench gives -41.8, -30.1 and -22.7 dBm at 0.45, 0.55 and 0.65 V per side.
+
+With the swing target at 1.3 V differential peak, the bench prints its chosen point at 0.65 V per side. coupling_cell at tt gives p4_dbm = -22.7, injection_ratio = 0.33, cmb_v = 0.96 V and peak drain currents of 2.13 and -2.77 mA there.

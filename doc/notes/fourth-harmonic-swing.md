@@ -15,4 +15,4 @@ The fourth harmonic climbs steeply with swing. The next table is from core_osc a
 | band 1, bank 0, vtune 1.05 V | 10 | 1.22 | -26.0 | 0.62 | 1.24 |
 | band 1, bank 0, vtune 1.05 V | 12 | 1.31 | -22.4 | 0.63 | 1.31 |
 
-A swing target near 1.3 V differential peak would meet -28 dBm with a few dB of margin. It is not adopted here because it changes the detector's target and the tail range, and because the base-collector forward bias then reaches 0.63 to 0.67 V with the base divider at 0.35 and the collector taps at 0.70. A smaller base divider or lower collector taps would be needed with it.
+A swing target of 1.3 V differential peak meets -28 dBm with a few dB of margin, and the target was raised to it. The base-collector forward bias then reaches 0.63 to 0.67 V with the base divider at 0.35 and the collector taps at 0.70, so both were lowered (note on collector taps and base divider for 1.3 V).
