@@ -14,7 +14,7 @@ import numpy as np
 
 SEED = 20261219
 STEP = 5e-12
-STOP = 20e-9
+STOP = 6e-9
 SIGMA = 4e-6
 OUTPUT = Path(__file__).resolve().parent / "include" / "tank_noise.inc"
 

@@ -39,10 +39,13 @@ xbbank0  bank0  bank_s   vdl 0  sg13g2_buf_1
 xengine  vdl 0 clk rst_n band bank2 bank1 bank0 dec
 +        code4 code3 code2 code1 code0 busy railed  hq_cal_engine
 
-* seeded tank noise over the first 20 ns
+* Seeded noise over the first 6 ns covers the ramp. A kick into the I tank
+* at 8 ns, once the bias is up, starts the oscillators, because noise that
+* overlaps the full swing stalls the npn13G2 model (note on the noise source).
 .include benches/include/tank_noise.inc
+Ikick  0  xdut.ip  PULSE(0 1m 8n 5p 5p 10p 1)
 
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=trap
 
 .control
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb) v(out)

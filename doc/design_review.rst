@@ -22,9 +22,12 @@ test or run that covers it.
        channel current with no third harmonic, so the switch mixing makes no
        fourth harmonic (estimated -32 to -50 dBm at 0.30 V per phase).
      - blocks the design
-     - Coupling devices on the outer tank ends (0.45 V per side), gate-source
-       bias placed away from threshold after a sweep of bias and width.
-     - ``coupling_cell`` bench, ``fourth`` p4 rows
+     - Coupling devices on the outer tank ends. The sweep showed that the
+       self-biased node sits in the null at 0.45 V per side (-43 dBm), and
+       that the AC-coupled fallback locks in phase in the core. The swing
+       target was raised to 1.30 V differential peak, which lifts the fourth
+       harmonic to about -22 dBm with the self-biased network.
+     - ``coupling_cell`` bench, ``fourth`` p4 rows, ``whole`` p4 rows
    * - DR2
      - At 20 um the quadrature injection ratio was 0.01 to 0.03, so tank
        mismatch turned into several degrees of I/Q error and a second
@@ -37,8 +40,9 @@ test or run that covers it.
        0.17 V, so the tail was at 74 % of its current when ``dec`` was
        sampled and the search ended 7 codes high.
      - loses swing and start-up
-     - ``vbn`` from a 1 mA diode leg with a MIM reservoir, four clock cycles
-       a bit.
+     - ``vbn`` from a 1.5 mA diode leg with a MIM reservoir, four clock cycles
+       a bit. The dip is deeper than 1 % but lasts about 1 ns, and the tail
+       is within 1 % of its final current one cycle after the step.
      - ``tail_step`` at ss_cold, ``whole`` swing row
    * - DR4
      - The search keeps the largest code below the trip point, so the
@@ -52,22 +56,26 @@ test or run that covers it.
        10 mA full scale pinned the code at 31 with the swing up to 13 % low
        at ss_cold.
      - loses swing
-     - Parallel resistance planned per band, DAC full scale 16 mA, ``railed``
-       output at code 0 or 31.
+     - Parallel resistance planned per band, ``railed`` output at code 0 or
+       31. For the 1.30 V target the DAC full scale is 26.5 mA at tt and
+       19.1 mA at ss_cold.
      - ``whole`` at ss_cold band 1, engine bench
    * - DR6
      - A 5 kohm bias on the combining node with about 2.5 pF settled in 47 ns.
      - loses start-up
-     - Self-biased node shown settling, or at most 2 kohm in the replica
-       fallback. The engine holds code 31 after reset.
+     - Self-biased node, whose settling is part of the lock criterion. The
+       engine holds the first trial code, 10000, after reset, because full
+       scale drives the tanks far past the target.
      - ``startup`` lock row
    * - DR7
      - Without a coupling phase shift both quadrature senses can lock, and a
        corner that lands in the other sense reads about 180 degrees.
      - loses I/Q phase
-     - Ring order and source inductors select I leading Q, start-up run from
-       both senses.
-     - ``startup`` at ``kick`` of 1 and -1
+     - Not fixed. The ring order and source inductors do not select the
+       sense. Band 0 turns to I leading on its own, but both senses are
+       stable at the top of band 1, and three recorded attempts at a
+       selecting element failed. The start-up bench runs from both senses.
+     - ``startup`` at ``kick`` of 1 and -1, pending list
    * - DR8
      - The run budget contradicted its own rate (170 to 340 CPU minutes).
      - degrades margin
@@ -107,7 +115,7 @@ test or run that covers it.
        50 ns allowed for start-up, so a slow start could end a search 14 %
        high.
      - loses swing
-     - The engine holds code 31 for 16 cycles after reset, and the whole
-       bench starts from a supply ramp with ``rst_n`` released as the ramp
-       begins.
-     - engine bench, ``whole`` from a supply ramp
+     - The engine waits 16 cycles after the synchronised reset, and the
+       whole bench starts from a supply ramp with ``rst_n`` released as the
+       ramp begins.
+     - engine bench, own row ``first_decision`` of the whole bench
