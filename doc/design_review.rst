@@ -43,7 +43,7 @@ test or run that covers it.
      - ``vbn`` from a 1.5 mA diode leg with a MIM reservoir, four clock cycles
        a bit. The dip is deeper than 1 % but lasts about 1 ns, and the tail
        is within 1 % of its final current one cycle after the step.
-     - ``tail_step`` at ss_cold, ``whole`` swing row
+     - own row ``tail_settle`` of the ``tail_step`` bench, ``whole`` swing row
    * - DR4
      - The search keeps the largest code below the trip point, so the
        quantisation error runs from 0 to -1 LSB and the budget summed to
