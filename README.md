@@ -24,7 +24,39 @@ hasquad is a two-band quadrature LC source on IHP SG13G2 for a rotational-spectr
 
 ## Results
 
-RESULTS_TABLE
+The table below gives every row of the specification with the figure measured at the typical corner (tt, 1.2 V, 27 C) on the schematic, with the IP's own tails and bias in every bench. Each figure names the run that made it. Runs named `signoff sim` were made on 2026-12-19 with `signoff sim signoff/hasquad.toml BENCH --corner tt`; rows marked CI come from the `signoff run` of `make check` on a fresh clone of the same sources. Figures at ss_cold and ff_hot are printed by every CI run, and every row or item not met at any corner is listed in `signoff/pending` with its figure.
+
+| Row | Limit | Value at tt | Source | Run |
+|---|---|---|---|---|
+| tuning_low | at most 21.0 GHz | 19.906 GHz | schematic | `signoff sim` tuning |
+| tuning_high | at least 27.0 GHz | 28.797 GHz | schematic | `signoff sim` tuning |
+| p4 | at least -28 dBm | -25.02 / -25.16 / -22.15 dBm at 84 / 96 / 108 GHz | schematic | `signoff sim` fourth |
+| iq_phase | at most 3 deg | 0.008 / 0.023 / 0.021 deg | schematic | `signoff sim` fourth |
+| vce (1.32 V) | at most 1.5 V | 1.252 / 1.229 V at 84 / 108 GHz | schematic | `signoff sim` fourth |
+| power | at most 46 mW | 26.54 / 20.37 / **46.09** mW (108 GHz unmet) | schematic | `signoff sim` fourth |
+| spurs | at least 15 dB | CI_SPURS | schematic, 10 mismatch samples | CI |
+| swing | at most 12 % | CI_SWING | schematic, whole circuit with the engine | CI |
+| function_tt | at least -28 dBm | CI_FUNCTION | schematic, whole circuit with the engine | CI |
+| function | at least -28 dBm | see pending list for the extreme corners | schematic | CI |
+| startup | at most 50 ns | 13.05 ns from kick 1 and from kick -1 | schematic | `signoff sim` startup |
+| code_overlap | at least 0 MHz | not built (model) | | |
+| model_agreement | at most 3 dB | not built (model) | | |
+| phase_noise (stretch) | at most -88 dBc/Hz | not built (model) | | |
+| engine_bench | 0 failures | CI_ENGINE | Icarus | CI |
+| engine_reset | 0 unknowns | CI_RESET | Icarus | CI |
+| flow_routing | 0 violations | CI_ROUTE | OpenROAD, sg13g2_stdcell | CI |
+| flow_setup | at least 0 ns | CI_SETUP | slow and fast Liberty, 5 % derate | CI |
+| flow_hold | at least 0 ns | CI_HOLD | slow and fast Liberty, 5 % derate | CI |
+
+The project adds three rows of its own, which are held like the specification's.
+
+| Row | Limit | Value | Source | Run |
+|---|---|---|---|---|
+| swing_vtune | at most 12 % | CI_SWING_VTUNE | schematic, both vtune limits after each search | CI |
+| first_decision | at least 50 ns | CI_FIRST | schematic, whole circuit | CI |
+| tail_settle | within 1 % | -0.70 % at ss_cold | schematic | `signoff sim` tail_step --corner ss_cold |
+
+The fourth bench tunes to fout/4 at a nominal code, and the code search then moves the frequency by up to 1.2 % (fout_actual of 84.16, 97.18 and 107.77 GHz at tt). The swing target is 1.30 V differential peak, not the plan's 0.90 V, because the self-biased coupling network sits in the fourth-harmonic null at 0.90 V.
 
 ## Use
 
