@@ -34,29 +34,41 @@ The table below gives every row of the specification with the figure measured at
 | iq_phase | at most 3 deg | 0.008 / 0.023 / 0.021 deg | schematic | `signoff sim` fourth |
 | vce (1.32 V) | at most 1.5 V | 1.252 / 1.229 V at 84 / 108 GHz | schematic | `signoff sim` fourth |
 | power | at most 46 mW | 26.54 / 20.37 / **46.09** mW (108 GHz unmet) | schematic | `signoff sim` fourth |
-| spurs | at least 15 dB | CI_SPURS | schematic, 10 mismatch samples | CI |
-| swing | at most 12 % | CI_SWING | schematic, whole circuit with the engine | CI |
-| function_tt | at least -28 dBm | CI_FUNCTION | schematic, whole circuit with the engine | CI |
-| function | at least -28 dBm | see pending list for the extreme corners | schematic | CI |
-| startup | at most 50 ns | 13.05 ns from kick 1 and from kick -1 | schematic | `signoff sim` startup |
+| spurs | at least 15 dB | **-2.09 dB** worst of 10 samples, 2 of 10 met | schematic, 10 mismatch samples | CI |
+| swing | at most 12 % | **no figure**: the whole bench ran past its 90-minute limit | schematic, whole circuit with the engine | CI |
+| function_tt | at least -28 dBm | **no figure**: the whole bench ran past its 90-minute limit | schematic, whole circuit with the engine | CI |
+| function | at least -28 dBm | **no figure** at any corner, as for function_tt | schematic | CI |
+| startup | at most 50 ns | 13.05 ns from kick 1 and from kick -1 | schematic | `signoff sim` startup, CI |
 | code_overlap | at least 0 MHz | not built (model) | | |
 | model_agreement | at most 3 dB | not built (model) | | |
 | phase_noise (stretch) | at most -88 dBc/Hz | not built (model) | | |
-| engine_bench | 0 failures | CI_ENGINE | Icarus | CI |
-| engine_reset | 0 unknowns | CI_RESET | Icarus | CI |
-| flow_routing | 0 violations | CI_ROUTE | OpenROAD, sg13g2_stdcell | CI |
-| flow_setup | at least 0 ns | CI_SETUP | slow and fast Liberty, 5 % derate | CI |
-| flow_hold | at least 0 ns | CI_HOLD | slow and fast Liberty, 5 % derate | CI |
+| engine_bench | 0 failures | 0 | Icarus | CI |
+| engine_reset | 0 unknowns | 0 | Icarus | CI |
+| flow_routing | 0 violations | 0 | OpenROAD, sg13g2_stdcell | CI |
+| flow_setup | at least 0 ns | 0.503 ns | slow and fast Liberty, 5 % derate | CI |
+| flow_hold | at least 0 ns | 0.116 ns | slow and fast Liberty, 5 % derate | CI |
+
+The CI run on a fresh clone printed the figures below at the extreme corners (schematic). ss_cold is 1.08 V, -20 C with wcs passives and bipolars, ff_hot is 1.32 V, 85 C with bcs.
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tuning_low, GHz | 19.906 | 19.629 | 20.261 |
+| tuning_high, GHz | 28.798 | 28.285 | 28.976 |
+| p4 at 84 / 96 / 108 GHz, dBm | -25.02 / -25.16 / -22.15 | -27.45 / -26.83 / **-30.75** | -23.11 / -23.13 / -22.74 |
+| iq_phase at 84 / 96 / 108 GHz, deg | 0.008 / 0.023 / 0.021 | 0.017 / 0.055 / **75.98** | 0.005 / 0.019 / 0.006 |
+| vce at 1.32 V, 84 / 108 GHz, V | 1.252 / 1.229 | 1.291 / 1.283 | 1.199 / 1.231 |
+| startup from kick 1 / -1, ns | 13.05 / 13.05 | 14.25 / 14.20 | 10.99 / 10.95 |
+| tail_settle, % | -0.38 | -0.70 | -0.30 |
 
 The project adds three rows of its own, which are held like the specification's.
 
 | Row | Limit | Value | Source | Run |
 |---|---|---|---|---|
-| swing_vtune | at most 12 % | CI_SWING_VTUNE | schematic, both vtune limits after each search | CI |
-| first_decision | at least 50 ns | CI_FIRST | schematic, whole circuit | CI |
-| tail_settle | within 1 % | -0.70 % at ss_cold | schematic | `signoff sim` tail_step --corner ss_cold |
+| swing_vtune | at most 12 % | **no figure**: the whole bench timed out | schematic, both vtune limits after each search | CI |
+| first_decision | at least 50 ns | **no figure**: the whole bench timed out | schematic, whole circuit | CI |
+| tail_settle | within 1 % | -0.38 % (-0.70 % at ss_cold) | schematic | `signoff sim` tail_step, CI |
 
-The fourth bench tunes to fout/4 at a nominal code, and the code search then moves the frequency by up to 1.2 % (fout_actual of 84.16, 97.18 and 107.77 GHz at tt). The swing target is 1.30 V differential peak, not the plan's 0.90 V, because the self-biased coupling network sits in the fourth-harmonic null at 0.90 V.
+The whole bench (supply ramp, reset, the engine's 16-cycle wait, a search in band 0, a band change and a search in band 1, 277.5 ns) was stopped by its 90-minute limit at every corner, so the whole-circuit rows have no figure yet and stand in the pending list. The fourth bench, which searches the code on the comparator's own decisions, gives the fourth harmonic at the calibrated code. The fourth bench tunes to fout/4 at a nominal code, and the code search then moves the frequency by up to 1.2 % (fout_actual of 84.16, 97.18 and 107.77 GHz at tt). The swing target is 1.30 V differential peak, not the plan's 0.90 V, because the self-biased coupling network sits in the fourth-harmonic null at 0.90 V.
 
 ## Use
 
