@@ -100,8 +100,8 @@ def iq_error_deg(time, in_phase, quadrature, frequency, periods, stop=None):
     """
     i_phasor = phasor(time, in_phase, frequency, 1, periods, stop)
     q_phasor = phasor(time, quadrature, frequency, 1, periods, stop)
-    lead = np.degrees(np.angle(i_phasor) - np.angle(q_phasor))
-    return wrap_degrees(lead - 90.0)
+    difference = np.degrees(np.angle(i_phasor) - np.angle(q_phasor))
+    return wrap_degrees(difference - 90.0)
 
 
 def harmonic_dbm(time, value, fundamental, harmonic, periods, load_ohms=50.0, stop=None):

@@ -4,7 +4,7 @@ With the ring order ip, qp, in, qn (each gate on the phase 90 degrees after its 
 
 At the 1.3 V target with the new collector taps (core_osc, tt, schematic, 15 to 20 ns runs) the result depends on the band. In band 0 (bank 7, vtune 0.15 V, 11.6 mA) kick = -1 starts with Q leading (-80.7 degrees at 4 ns) and turns to I leading by 20 ns (0.01 degrees), so band 0 selects the right sense on its own. The 21 and 27 GHz points (band 0, bank 4, vtune 0.53 V and band 1, bank 1, vtune 0.66 V) also end with I leading from kick = -1 (0.00 and 0.02 degrees at 20 ns). In band 1 (bank 0, vtune 1.05 V, 14.4 mA) both senses hold. The wrong one runs at 28.64 GHz with 1.32 V and -27.8 dBm, against 29.02 GHz, 1.30 V and -22.4 dBm in the right one.
 
-Only the linear part of the coupling can tell the senses apart, because the switch-conductance term (the second harmonic of the channel conductance mixing with the drain voltage) is the same in both. With the injected current lagging the gate by a phase phi, the right sense sees a loss of G sin(phi) and the wrong one a gain of the same size, so a lag, such as that of the source inductors at the top of band 1, favours the wrong sense. Three elements meant to add a lead or to mirror the lag were tried in band 1 (bank 0, vtune 1.05 V, 14.4 mA), each from both kicks.
+Only the linear part of the coupling can tell the senses apart, because the switch-conductance term (the second harmonic of the channel conductance mixing with the drain voltage) is the same in both. With the injected current lagging the gate by a phase phi, the right sense sees a loss of G sin(phi) and the wrong one a gain of the same size, so a lag, such as that of the source inductors at the top of band 1, favours the wrong sense. Three elements meant to add a phase advance or to mirror the lag were tried in band 1 (bank 0, vtune 1.05 V, 14.4 mA), each from both kicks.
 
 | Attempt | I/Q error from kick 1 (deg) | from kick -1 (deg) | p4 right sense (dBm) | Swing right sense (V) |
 |---|---|---|---|---|
