@@ -27,7 +27,6 @@ def environment():
         "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
         "folder": Path(os.environ["SIGNOFF_DIR"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
         "stdcells": (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref"
                      / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"),
     }
