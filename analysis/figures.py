@@ -2,14 +2,29 @@
 # figures.py   Bench figures from tank and output waveforms
 # ==============================================================================
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 from analysis import harmonics
 from analysis.harmonics import MeasureError
 
-TARGET_SWING = 0.90
+TARGET_FILE = Path(__file__).resolve().parent.parent / "benches" / "include" / "target.inc"
 LOCK_PHASE_DEG = 3.0
 LOCK_NODE_VOLTS = 0.01
+
+
+def read_target(path=TARGET_FILE):
+    """Differential swing target in volts from the .param line of the target file."""
+    found = re.findall(r"^\.param\s+swing_target\s*=\s*([0-9.]+)\s*$", Path(path).read_text(),
+                       flags=re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: expected one swing_target line, found {len(found)}")
+    return float(found[0])
+
+
+TARGET_SWING = read_target()
 
 
 # ------------------------------------------------------------------------------

@@ -38,7 +38,6 @@ def deck_text(title, env, body, control):
              f".include {env['netlist']}",
              f".include {ROOT / 'top' / 'hasquad.spice'}",
              f".include {env['stdcells']}",
-             ".options reltol=1e-4 method=trap",
              body.strip(),
              ".control",
              "set num_threads=1",

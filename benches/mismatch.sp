@@ -18,11 +18,9 @@ Vdd   vdd  0  {vdd}
 * start-up kick into the I tank
 Ikick  0  xdut.ip  PULSE(0 2m 50p 10p 10p 20p 1)
 
-.options reltol=1e-4 method=trap
-
 .control
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out) v(xdut.cmb)
-tran 0.5p 6n
+tran 1p 6n
 write mismatch.raw
 .endc
 

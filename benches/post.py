@@ -49,8 +49,8 @@ def startup(folder):
 
 # windows of benches/whole.sp: vtune at mid-range, lowest and highest, per band
 WHOLE_WINDOWS = {
-    0: {"mid": (157.0e-9, 158.5e-9), "low": (162.0e-9, 163.5e-9), "high": (167.0e-9, 168.5e-9)},
-    1: {"mid": (266.0e-9, 267.5e-9), "low": (271.0e-9, 272.5e-9), "high": (276.0e-9, 277.5e-9)},
+    0: {"mid": (103.5e-9, 105.0e-9), "low": (107.0e-9, 108.5e-9), "high": (110.5e-9, 112.0e-9)},
+    1: {"mid": (192.0e-9, 193.5e-9), "low": (195.5e-9, 197.0e-9), "high": (199.0e-9, 200.5e-9)},
 }
 RAMP_END = 2e-9
 
@@ -86,6 +86,17 @@ def first_decision(columns):
     return time[after][left[0]]
 
 
+def search_end(columns, before):
+    """Last fall of busy before a time, the end of the search that it closes."""
+    time = columns["time"]
+    busy = columns["v(busy)"] > 0.5 * columns["v(vdd)"]
+    falls = np.nonzero(busy[:-1] & ~busy[1:])[0]
+    falls = falls[time[falls + 1] <= before]
+    if len(falls) == 0:
+        raise MeasureError(f"busy never falls before {before * 1e9:.1f} ns")
+    return time[falls[-1] + 1]
+
+
 def whole(folder):
     columns = read_raw(folder / "whole.raw")
     errors = {}
@@ -103,6 +114,7 @@ def whole(folder):
                 print(f"f_band{band}_ghz = {point['f_ghz']:.4f}")
                 errors[band, "p4"] = point["p4_dbm"]
             print(f"swing_band{band}_{place}_v = {point['swing_v']:.4f}")
+        print(f"search_end_band{band}_ns = {search_end(columns, windows['mid'][0]) * 1e9:.3f}")
         print(f"code_band{band} = {code}")
         print(f"railed_band{band} = {railed}")
 

@@ -25,11 +25,9 @@ Vdd   vdd  0  PWL(0 0 1n {vdd})
 Ikick_i   0  xdut.ip  PULSE(0 1m {kick_at + quarter} 5p 5p 10p 1)
 Ikick_q   0  xdut.qp  PULSE(0 1m {kick_at + quarter + kick * quarter} 5p 5p 10p 1)
 
-.options reltol=1e-4 method=trap
-
 .control
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb) v(out)
-tran 0.5p 60n
+tran 1p 60n
 write startup.raw
 .endc
 

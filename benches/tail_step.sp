@@ -23,7 +23,7 @@ xbias  vdd  vss  iref  vbn  vbd  hq_bias
 *  72 ns   10000   search restart
 *  96 ns   01000   trial bit cleared and next set, measured
 * 120 ns   00001
-.param tr = 50p
+.param tr = 20p
 .param vh = {vdd}
 vs4  s4  0  pwl(0 {vh}  96n  {vh}  {96n+tr}  0)
 vs3  s3  0  pwl(0 0     24n  0     {24n+tr}  {vh}  72n  {vh}  {72n+tr}  0     96n  0     {96n+tr}  {vh}  120n  {vh}  {120n+tr}  0)
@@ -31,13 +31,13 @@ vs2  s2  0  pwl(0 0     48n  0     {48n+tr}  {vh}  72n  {vh}  {72n+tr}  0)
 vs1  s1  0  pwl(0 0     48n  0     {48n+tr}  {vh}  72n  {vh}  {72n+tr}  0)
 vs0  s0  0  pwl(0 0     48n  0     {48n+tr}  {vh}  72n  {vh}  {72n+tr}  0     120n  0     {120n+tr}  {vh})
 
-* Engine outputs, one buffer a bit driving both tails. A buf_1 adds about
-* 0.3 ns at ss_cold to the bit 3 step, a third of the settling margin.
-xb4  c4  s4  vdd  vss  sg13g2_buf_4
-xb3  c3  s3  vdd  vss  sg13g2_buf_4
-xb2  c2  s2  vdd  vss  sg13g2_buf_4
-xb1  c1  s1  vdd  vss  sg13g2_buf_4
-xb0  c0  s0  vdd  vss  sg13g2_buf_4
+* Engine outputs as in the whole circuit, 20 ps bridge edges into one buf_1
+* a bit that drives both tails
+xb4  c4  s4  vdd  vss  sg13g2_buf_1
+xb3  c3  s3  vdd  vss  sg13g2_buf_1
+xb2  c2  s2  vdd  vss  sg13g2_buf_1
+xb1  c1  s1  vdd  vss  sg13g2_buf_1
+xb0  c0  s0  vdd  vss  sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Tails with their npn pairs

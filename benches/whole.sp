@@ -18,15 +18,19 @@ xbrst  rst_n   rst_s  vdl 0  sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * Schedule
 * ------------------------------------------------------------------------------
-* The windows in benches/post.py follow these times. Band 0 bank 0 is
-* searched with vtune at mid-range, then vtune visits both limits, then band 1
-* bank 1 is searched and visited the same way.
-Vtune  vts  0  PWL(0 {vmid} 159n {vmid} 159.2n {vlow} 164n {vlow}
-+                               164.2n {vhigh} 169n {vhigh} 169.2n {vmid}
-+                               268n {vmid} 268.2n {vlow} 273n {vlow} 273.2n {vhigh})
-Vband  band_s  0  PWL(0 0 169n 0 169.1n {vdd})
+* The engine holds for 9 cycles and takes 3 a bit, so the band 0 search ends
+* near 102 ns. vtune then visits mid-range, its lowest and its highest for
+* 3.5 ns each, and band and bank change at 112 ns. The band buffer charges
+* the band switch gates slowly, so the engine can see band and bank on
+* different edges and restart twice, and the band 1 search ends between 182
+* and 190 ns. vtune visits the same three levels from 190 ns. The windows in
+* benches/post.py follow these times.
+Vtune  vts  0  PWL(0 {vmid} 105n {vmid} 105.2n {vlow} 108.5n {vlow}
++                               108.7n {vhigh} 112n {vhigh} 112.2n {vmid}
++                               193.5n {vmid} 193.7n {vlow} 197n {vlow} 197.2n {vhigh})
+Vband  band_s  0  PWL(0 0 112n 0 112.1n {vdd})
 xbband   band   band_s   vdl 0  sg13g2_buf_1
-Vbank  bank_s  0  PWL(0 0 169n 0 169.1n {vdd})
+Vbank  bank_s  0  PWL(0 0 112n 0 112.1n {vdd})
 xbbank2  bank2  0        vdl 0  sg13g2_buf_1
 xbbank1  bank1  0        vdl 0  sg13g2_buf_1
 xbbank0  bank0  bank_s   vdl 0  sg13g2_buf_1
@@ -45,12 +49,14 @@ xengine  vdl 0 clk rst_n band bank2 bank1 bank0 dec
 .include benches/include/tank_noise.inc
 Ikick  0  xdut.ip  PULSE(0 1m 8n 5p 5p 10p 1)
 
-.options reltol=1e-4 method=trap
-
 .control
+* XSPICE devices cut trtol to 1 unless xtrtol is set. ngspice's default of 7
+* keeps the analog step control the same as in the benches without them,
+* at about half the cost a nanosecond.
+set xtrtol=7
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb) v(out)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(busy) v(railed) v(vdd)
-tran 0.5p 277.5n
+tran 1p 200.5n
 write whole.raw
 .endc
 

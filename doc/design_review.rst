@@ -4,9 +4,11 @@ hasquad design review
 
 The plan was reviewed before any design work, by reading and hand arithmetic
 on the kit's model cards, with no circuit simulated. A second reading of the
-plan and the specification found three more cases (S1 to S3). The table below
-keeps each failing case, its severity, the fix taken into the design, and the
-test or run that covers it.
+plan and the specification found three more cases (S1 to S3). The first whole
+circuit was then reviewed as built, from its netlists, benches and notes and
+from short single-bench runs, which found DR11 to DR18. The table below keeps
+each failing case, its severity, the fix taken into the design or the reason
+for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -40,9 +42,9 @@ test or run that covers it.
        0.17 V, so the tail was at 74 % of its current when ``dec`` was
        sampled and the search ended 7 codes high.
      - loses swing and start-up
-     - ``vbn`` from a 1.5 mA diode leg with a MIM reservoir, four clock cycles
-       a bit. The dip is deeper than 1 % but lasts about 1 ns, and the tail
-       is within 1 % of its final current one cycle after the step.
+     - ``vbn`` from a 1.5 mA diode leg with a MIM reservoir, three clock
+       cycles a bit. The dip is deeper than 1 % but lasts about 1 ns, and the
+       tail is within 1 % of its final current one cycle after the step.
      - own row ``tail_settle`` of the ``tail_step`` bench, ``whole`` swing row
    * - DR4
      - The search keeps the largest code below the trip point, so the
@@ -75,7 +77,7 @@ test or run that covers it.
        sense. Band 0 turns to I leading on its own, but both senses are
        stable at the top of band 1, and three recorded attempts at a
        selecting element failed. The start-up bench runs from both senses.
-     - ``startup`` at ``kick`` of 1 and -1, pending list
+     - ``startup`` at ``kick`` of 1 and -1, in band 0 only
    * - DR8
      - The run budget contradicted its own rate (170 to 340 CPU minutes).
      - degrades margin
@@ -115,7 +117,64 @@ test or run that covers it.
        50 ns allowed for start-up, so a slow start could end a search 14 %
        high.
      - loses swing
-     - The engine waits 16 cycles after the synchronised reset, and the
+     - The engine waits 9 cycles after the synchronised reset and gives the
+       first bit 3 more, so the first decision comes 12 cycles after it. The
        whole bench starts from a supply ramp with ``rst_n`` released as the
        ramp begins.
      - engine bench, own row ``first_decision`` of the whole bench
+   * - DR11
+     - The figure code held the first plan's 0.90 V swing target while the
+       trip reference held 1.30 V, so a calibration landing on 1.30 V read
+       +44 %.
+     - false verdict on swing rows
+     - The target is defined once, in ``benches/include/target.inc``, read
+       by the trip reference and by the figure code.
+     - unit tests bracketing 1.30 V with both signs, ``whole`` swing rows
+   * - DR12
+     - The whole bench ran past 90 minutes at every corner, so the main
+       function had no figure.
+     - no main-function figure
+     - ``reltol=1e-3`` with a 1 ps step in every bench, ``xtrtol=7`` in the
+       deck with the engine, a 9-cycle hold and 3 cycles a bit, 200.5 ns in
+       all.
+     - ``whole`` rows at three corners in CI, run budget note
+   * - DR13
+     - Band 1 holds both quadrature senses, and the start-up bench runs in
+       band 0 only.
+     - loses function in band 1
+     - Not fixed yet. The ``startup`` row still runs in band 0 only.
+     - none yet
+   * - DR14
+     - The fourth bench decided on two cycles a bit after a kick into I
+       only, while quadrature was still pulling in, and measured up to
+       1.2 % away from the output frequency.
+     - wrong figures at the calibrated code
+     - Both tanks kicked in quadrature, a lock check printed and enforced
+       before the first decision, the engine's cycles a bit, and vtune
+       retuned at the searched code to within 0.2 % of the output frequency.
+     - ``fourth`` rows at three corners
+   * - DR15
+     - Mismatch leaves only 2 of 10 samples with 15 dB of 2nd and 6th
+       rejection.
+     - loses spurs
+     - Not fixed yet. The spurs row stands in the pending list.
+     - ``mismatch`` spurs row
+   * - DR16
+     - The varactor gate can reach about 1.8 V above its channel at 1.32 V.
+     - reliability
+     - Not fixed yet. No bench prints the stress so far.
+     - none yet
+   * - DR17
+     - The tail step bench drove the code bits from sg13g2_buf_4, the engine
+       from sg13g2_buf_1.
+     - small
+     - The bench drives the bits as the engine does, with 20 ps edges into
+       sg13g2_buf_1.
+     - own row ``tail_settle``
+   * - DR18
+     - The detector offset was fitted from static settings, not in the whole
+       circuit.
+     - small
+     - Kept at 0.098 V and judged in the whole circuit, where both bands'
+       swings after calibration fall inside the swing row.
+     - ``whole`` swing rows at three corners

@@ -66,3 +66,23 @@ def test_logic_level_refuses_a_moving_level():
     moving = logic_columns(lambda t: np.where(t < 4e-9, 0.0, 1.2))
     with pytest.raises(MeasureError):
         post.logic_level(moving, "v(busy)", 2e-9, 6e-9)
+
+
+def busy_columns(falls):
+    """busy high from 0 and after every rise, low for 2 ns after each fall time in falls."""
+    time = np.arange(0.0, 20e-9, 0.1e-9)
+    low = np.zeros_like(time, dtype=bool)
+    for fall in falls:
+        low |= (time >= fall) & (time < fall + 2e-9)
+    return {"time": time, "v(vdd)": np.full_like(time, 1.2), "v(busy)": np.where(low, 0.0, 1.2)}
+
+
+@pytest.mark.parametrize("falls", [(5e-9, 12e-9), (12e-9, 5e-9)])
+def test_search_end_takes_the_last_fall_before_the_window(falls):
+    assert post.search_end(busy_columns(falls), 13e-9) == pytest.approx(12e-9, abs=0.11e-9)
+    assert post.search_end(busy_columns(falls), 9e-9) == pytest.approx(5e-9, abs=0.11e-9)
+
+
+def test_search_end_without_a_fall_fails():
+    with pytest.raises(MeasureError, match="never falls"):
+        post.search_end(busy_columns(()), 13e-9)

@@ -61,6 +61,24 @@ def test_operating_point_figures():
     assert point["p4_dbm"] == pytest.approx(10 * np.log10(0.02 ** 2 / 100 / 1e-3), abs=0.05)
 
 
-@pytest.mark.parametrize("swing, expected", [(0.99, 10.0), (0.81, -10.0)])
-def test_swing_error_sign(swing, expected):
-    assert figures.swing_error_pct(swing) == pytest.approx(expected)
+def test_target_is_the_trip_target():
+    assert figures.TARGET_SWING == pytest.approx(1.30)
+
+
+@pytest.mark.parametrize("swing, expected", [(1.43, 10.0), (1.17, -10.0), (1.30, 0.0)])
+def test_swing_error_brackets_the_target(swing, expected):
+    assert figures.swing_error_pct(swing) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("text", ["", ".param swing_target = 1.30\n.param swing_target = 0.90\n",
+                                  ".param swing_target = {2 * 0.65}\n"])
+def test_target_file_without_one_plain_value_fails(tmp_path, text):
+    path = tmp_path / "target.inc"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match="swing_target"):
+        figures.read_target(path)
+
+
+def test_missing_target_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        figures.read_target(tmp_path / "absent.inc")

@@ -13,8 +13,8 @@
 * above VDD is 4.6 to 8.8 % short of its fundamental (note on the detector
 * offset). It is the same at every corner.
 
-.param trip_amplitude = 0.660
-.param target_offset  = 0.098
+.include benches/include/target.inc
+.param target_offset = 0.098
 
 Edl      vdl   0      vdd 0  1
 Biref    vdd   iref   I = 50u * min(1, max(0, v(vdd) / {vdd}))
