@@ -1,19 +1,10 @@
 # ==============================================================================
 # fourth.py   Fourth harmonic at a target output frequency
 # ==============================================================================
-#
-# Command bench. It tunes band, bank and vtune to fout/4 with short runs at a
-# nominal tail code, then runs once more while it plays the engine's search in
-# the control block: each bit is tried and cleared when the comparator reads
-# the swing above the trip point at a falling clock edge. The figures come
-# from a window after the search.
-#
-# A bit is tried for two clock cycles here, not the engine's four, to keep
-# fifteen jobs inside the CI budget. The detector settles within 6 ns of a
-# step (detector bench), so the decision is the same. The whole bench runs
-# the engine itself at its own timing.
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -23,17 +14,43 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from analysis import figures, harmonics, spicerun  # noqa: E402
 from analysis.harmonics import MeasureError  # noqa: E402
+from analysis.rawfile import RawFileError  # noqa: E402
 
-CLOCK_NS = 4.0
-CLOCK_DELAY_NS = 0.5
-HOLD_CYCLES = 1
-BIT_CYCLES = 2
-SETTLE_NS = 3.0
-WINDOW_NS = 1.5
-TUNE_STOP_NS = 3.0
-TUNE_RUNS = 7
-NOMINAL_CODE = 16
-VTUNE_MARGIN = 0.15
+ENGINE = spicerun.ROOT / "rtl" / "hq_cal.sv"
+
+
+def engine_parameter(name, path=ENGINE):
+    """Integer default of one parameter of the calibration engine."""
+    pattern = rf"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)\s*,?\s*$"
+    found = re.findall(pattern, Path(path).read_text(), flags=re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: expected one {name} parameter, found {len(found)}")
+    return int(found[0])
+
+
+# search timing
+# The clock starts at 2 ns, so that the first decision falls at 10 ns, a
+# trial's settling time after 2 ns allowed for lock. Both tanks lock within
+# about 0.7 ns of the kicks, and the lock check holds the bench to it.
+SETTLE_CYCLES     = engine_parameter("SETTLE_CYCLES")
+CLOCK_NS          = 4.0
+CLOCK_DELAY_NS    = 2.0
+LOCK_ALLOWANCE_NS = 2.0
+LOCK_PERIODS      = 4
+LOCK_RATIO        = (0.95, 1.05)
+TAIL_NS           = 2.0
+
+# frequency and measurement
+FREQUENCY_NS      = 1.0
+TUNE_STOP_NS      = 2.0
+TUNE_RUNS         = 7
+RETUNE_RUNS       = 3
+MEASURE_SETTLE_NS = 2.0
+WINDOW_NS         = 1.5
+TOLERANCE_PCT     = 0.2
+NOMINAL_CODE      = 16
+VTUNE_MARGIN      = 0.15
+KICK_NS           = 0.05
 
 # band, bank and mid-vtune frequency at tt, a first guess that each run
 # corrects. Band 1 below 25 GHz needs more tail current than the DAC gives
@@ -42,9 +59,10 @@ PLAN_GHZ = {(0, 7): 20.5, (0, 6): 21.0, (0, 5): 21.4, (0, 4): 21.9,
             (0, 3): 22.4, (0, 2): 22.8, (0, 1): 23.3, (0, 0): 23.8,
             (1, 3): 25.3, (1, 2): 26.1, (1, 1): 27.0, (1, 0): 28.0}
 
-SAVED = ("v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.icp) v(xdut.icn) "
-         "v(xdut.qcp) v(xdut.qcn) v(xdut.tail_i) v(xdut.tail_q) v(xdut.cmb) "
-         "v(out) v(dec) i(vdd)")
+TANKS = "v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)"
+SEARCH_SAVED = f"{TANKS} v(dec)"
+MEASURE_SAVED = (f"{TANKS} v(xdut.icp) v(xdut.icn) v(xdut.qcp) v(xdut.qcn) "
+                 "v(xdut.tail_i) v(xdut.tail_q) v(out) i(vdd)")
 
 
 # ------------------------------------------------------------------------------
@@ -55,9 +73,15 @@ def bits(value, count):
     return [(value >> index) & 1 for index in reversed(range(count))]
 
 
-def body(vdd, band, bank, code, vtune):
+def kick_times_ns(target_ghz):
+    """Kicks into I and then into Q a quarter period later, so that I leads Q."""
+    return KICK_NS, KICK_NS + 0.25 / target_ghz
+
+
+def body(vdd, band, bank, code, vtune, target_ghz):
     bank_bits = bits(bank, 3)
     code_bits = bits(code, 5)
+    kick_i, kick_q = kick_times_ns(target_ghz)
     lines = [
         f".param vdd={vdd} vtune_v={vtune:.5f} clk_delay={CLOCK_DELAY_NS}n",
         f".param band={band} bank2={bank_bits[0]} bank1={bank_bits[1]} bank0={bank_bits[2]}",
@@ -65,37 +89,50 @@ def body(vdd, band, bank, code, vtune):
         "Vdd vdd 0 {vdd}",
         f".include {spicerun.ROOT / 'benches' / 'include' / 'io.inc'}",
         f".include {spicerun.ROOT / 'benches' / 'include' / 'static.inc'}",
-        "* start-up kick into the I tank",
-        "Ikick 0 xdut.ip PULSE(0 2m 50p 10p 10p 20p 1)",
+        "* start-up kicks in quadrature",
+        f"Ikick_i 0 xdut.ip PULSE(0 1m {kick_i:.5f}n 5p 5p 10p 1)",
+        f"Ikick_q 0 xdut.qp PULSE(0 1m {kick_q:.5f}n 5p 5p 10p 1)",
     ]
     return "\n".join(lines)
 
 
+def tank_frequency_ghz(columns, start, stop):
+    time = columns["time"]
+    keep = (time >= start) & (time <= stop)
+    i_diff = columns["v(xdut.ip)"][keep] - columns["v(xdut.in)"][keep]
+    return harmonics.fundamental_hz(time[keep], i_diff) / 1e9
+
+
 # ------------------------------------------------------------------------------
-# Frequency search
+# Frequency search at the nominal code
 # ------------------------------------------------------------------------------
 
-def tune_run(env, band, bank, vtune, index):
+def tune_run(env, band, bank, vtune, target_ghz, index):
     control = "\n".join([
-        "save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out) v(xdut.cmb)",
-        f"tran 0.5p {TUNE_STOP_NS}n",
+        "save v(xdut.ip) v(xdut.in)",
+        f"tran 1p {TUNE_STOP_NS}n",
         f"write tune{index}.raw",
     ])
     _, columns = spicerun.run(f"tune{index}", "frequency search", env,
-                              body(env["vdd"], band, bank, NOMINAL_CODE, vtune),
+                              body(env["vdd"], band, bank, NOMINAL_CODE, vtune, target_ghz),
                               control, raw=f"tune{index}.raw")
-    point = figures.operating_point(columns, (TUNE_STOP_NS - WINDOW_NS) * 1e-9,
-                                    TUNE_STOP_NS * 1e-9)
-    return point["f_ghz"]
+    return tank_frequency_ghz(columns, (TUNE_STOP_NS - FREQUENCY_NS) * 1e-9, TUNE_STOP_NS * 1e-9)
 
 
 def secant(point_a, point_b, target_ghz):
     (vtune_a, f_a), (vtune_b, f_b) = point_a, point_b
+    if f_a == f_b:
+        raise MeasureError(f"equal frequencies at vtune {vtune_a:.4f} and {vtune_b:.4f} V")
     return vtune_a + (vtune_b - vtune_a) * (target_ghz - f_a) / (f_b - f_a)
 
 
+def slope(point_a, point_b):
+    (vtune_a, f_a), (vtune_b, f_b) = point_a, point_b
+    return (f_b - f_a) / (vtune_b - vtune_a)
+
+
 def tune(env, target_ghz):
-    """Band, bank and vtune for target_ghz, from at most TUNE_RUNS runs."""
+    """Band, bank, vtune, runs and GHz per volt for target_ghz, from at most TUNE_RUNS runs."""
     low, high = VTUNE_MARGIN, env["vdd"] - VTUNE_MARGIN
     middle = 0.5 * (low + high)
     scale = 1.0
@@ -107,10 +144,10 @@ def tune(env, target_ghz):
         tried.add(setting)
         band, bank = setting
 
-        f_middle = tune_run(env, band, bank, middle, runs)
+        f_middle = tune_run(env, band, bank, middle, target_ghz, runs)
         scale = f_middle / PLAN_GHZ[setting]
         edge = high if target_ghz > f_middle else low
-        f_edge = tune_run(env, band, bank, edge, runs + 1)
+        f_edge = tune_run(env, band, bank, edge, target_ghz, runs + 1)
         runs += 2
         if not min(f_middle, f_edge) <= target_ghz <= max(f_middle, f_edge):
             continue
@@ -118,29 +155,44 @@ def tune(env, target_ghz):
         # one secant step inside the bracket, then a second where a run is left
         points = [(middle, f_middle), (edge, f_edge)]
         vtune = secant(points[0], points[1], target_ghz)
+        gain = slope(points[0], points[1])
         if runs < TUNE_RUNS:
-            f_vtune = tune_run(env, band, bank, vtune, runs)
+            f_vtune = tune_run(env, band, bank, vtune, target_ghz, runs)
             runs += 1
             partner = points[0] if (f_vtune - target_ghz) * (f_middle - target_ghz) < 0 else points[1]
+            gain = slope((vtune, f_vtune), partner)
             vtune = secant((vtune, f_vtune), partner, target_ghz)
-        return band, bank, vtune, runs
+        return band, bank, vtune, runs, gain
     raise MeasureError(f"no band and bank reach {target_ghz:.3f} GHz in {runs} runs")
 
 
 # ------------------------------------------------------------------------------
-# Tail code search and measurement
+# Tail code search
 # ------------------------------------------------------------------------------
 
-def search_control(vdd):
-    """Control block that holds the first trial, 10000, then decides each bit from the MSB."""
-    hold_end = CLOCK_DELAY_NS + HOLD_CYCLES * CLOCK_NS
-    samples = [hold_end + (position + 1) * BIT_CYCLES * CLOCK_NS - CLOCK_NS / 2
-               for position in range(5)]
-    stop_ns = samples[-1] + SETTLE_NS + WINDOW_NS
+def first_evaluation_ns(settle_cycles=SETTLE_CYCLES):
+    """First rising edge that leaves the lock allowance and a trial's settling time."""
+    edges = math.ceil((LOCK_ALLOWANCE_NS + settle_cycles * CLOCK_NS - CLOCK_DELAY_NS) / CLOCK_NS)
+    return CLOCK_DELAY_NS + edges * CLOCK_NS
 
-    lines = [f"save {SAVED}"]
+
+def sample_times_ns(settle_cycles=SETTLE_CYCLES):
+    """Falling edges at which the five decisions are read, MSB first."""
+    first = first_evaluation_ns(settle_cycles) + CLOCK_NS / 2
+    return [first + position * (settle_cycles + 1) * CLOCK_NS for position in range(5)]
+
+
+def search_control(vdd, settle_cycles=SETTLE_CYCLES):
+    """Control block that holds the first trial, 10000, then decides each bit from the MSB."""
+    # Each trial code is applied at the falling edge where the last decision
+    # is read, half a cycle before the engine would apply it, so the
+    # comparator sees it half a cycle longer than in the engine.
+    samples = sample_times_ns(settle_cycles)
+    stop_ns = samples[-1] + TAIL_NS
+
+    lines = [f"save {SEARCH_SAVED}"]
     lines += [f"stop when time = {sample:.4f}n" for sample in samples]
-    lines += [f"tran 0.5p {stop_ns:.4f}n", "let code = 16"]
+    lines += [f"tran 1p {stop_ns:.4f}n", f"let code = {NOMINAL_CODE}"]
     for bit in reversed(range(5)):
         lines += [f"* decision on bit {bit}",
                   "let decision = v(dec)[length(v(dec)) - 1]",
@@ -155,14 +207,106 @@ def search_control(vdd):
     return "\n".join(lines), samples[-1], stop_ns
 
 
-def search(env, band, bank, vtune):
-    """Searched code and the record of the run, with the last decision time."""
+def search(env, band, bank, vtune, target_ghz):
+    """Searched code and the record of the run."""
     vdd = env["vdd"]
-    control, last_ns, stop_ns = search_control(vdd)
+    control, _, stop_ns = search_control(vdd)
     text, columns = spicerun.run("search", "tail code search", env,
-                                 body(vdd, band, bank, 16, vtune), control,
-                                 raw="search.raw")
-    return int(spicerun.printed(text, "searched_code")), columns, last_ns, stop_ns
+                                 body(vdd, band, bank, NOMINAL_CODE, vtune, target_ghz),
+                                 control, raw="search.raw")
+    code = spicerun.printed(text, "searched_code")
+    if code != int(code) or not 0 <= code <= 31:
+        raise MeasureError(f"searched code {code} is not a 5-bit code")
+    return int(code), columns, stop_ns
+
+
+# ------------------------------------------------------------------------------
+# Lock before the first decision
+# ------------------------------------------------------------------------------
+
+def lock_windows(columns, start, stop, periods=LOCK_PERIODS):
+    """Ends one period apart from start to stop, with the I/Q error and Q over I of each window."""
+    time = columns["time"]
+    i_diff = columns["v(xdut.ip)"] - columns["v(xdut.in)"]
+    q_diff = columns["v(xdut.qp)"] - columns["v(xdut.qn)"]
+    keep = (time >= stop - FREQUENCY_NS * 1e-9) & (time <= stop)
+    frequency = harmonics.fundamental_hz(time[keep], i_diff[keep])
+    period = 1.0 / frequency
+
+    ends = np.arange(stop, start + periods * period, -period)[::-1]
+    errors = np.array([harmonics.iq_error_deg(time, i_diff, q_diff, frequency, periods, end)
+                       for end in ends])
+    ratios = np.array([harmonics.amplitude(time, q_diff, frequency, 1, periods, end)
+                       / harmonics.amplitude(time, i_diff, frequency, 1, periods, end)
+                       for end in ends])
+    return ends, errors, ratios
+
+
+def locked(errors, ratios):
+    low, high = LOCK_RATIO
+    return (np.abs(errors) <= figures.LOCK_PHASE_DEG) & (ratios >= low) & (ratios <= high)
+
+
+def lock_since(ends, errors, ratios):
+    """End of the first window after which every window is locked, None if the last is not."""
+    good = locked(errors, ratios)
+    if not good[-1]:
+        return None
+    bad = np.nonzero(~good)[0]
+    return ends[0] if len(bad) == 0 else ends[bad[-1] + 1]
+
+
+def check_lock(columns, start, evaluation, settle):
+    """I/Q error and Q over I just before the first decision, after lock held for settle."""
+    ends, errors, ratios = lock_windows(columns, start, evaluation)
+    since = lock_since(ends, errors, ratios)
+    print(f"lock_iq_error_deg = {errors[-1]:.3f}")
+    print(f"lock_q_over_i = {ratios[-1]:.4f}")
+    if since is None:
+        raise MeasureError(f"not locked at the first decision ({evaluation * 1e9:.2f} ns): "
+                           f"I/Q error {errors[-1]:.2f} deg, Q over I {ratios[-1]:.4f}")
+    if since > evaluation - settle:
+        raise MeasureError(f"locked at {since * 1e9:.2f} ns, less than {settle * 1e9:.1f} ns "
+                           f"before the first decision at {evaluation * 1e9:.2f} ns")
+
+
+# ------------------------------------------------------------------------------
+# Retune at the searched code and measurement
+# ------------------------------------------------------------------------------
+
+def error_pct(f_ghz, target_ghz):
+    return 100.0 * (f_ghz - target_ghz) / target_ghz
+
+
+def measure_run(env, band, bank, code, vtune, target_ghz, index):
+    stop_ns = MEASURE_SETTLE_NS + WINDOW_NS
+    control = "\n".join([f"save {MEASURE_SAVED}", f"tran 1p {stop_ns}n", f"write measure{index}.raw"])
+    _, columns = spicerun.run(f"measure{index}", "measurement at the searched code", env,
+                              body(env["vdd"], band, bank, code, vtune, target_ghz),
+                              control, raw=f"measure{index}.raw")
+    start, stop = MEASURE_SETTLE_NS * 1e-9, stop_ns * 1e-9
+    return columns, figures.operating_point(columns, start, stop), (start, stop)
+
+
+def retune(env, band, bank, code, target_ghz, searched, gain):
+    """Runs at the searched code until the tank is within tolerance, at most RETUNE_RUNS.
+
+    searched is (vtune, GHz) at the end of the search and gain the GHz per
+    volt of the nominal code.
+    """
+    low, high = VTUNE_MARGIN, env["vdd"] - VTUNE_MARGIN
+    points = [searched]
+    for index in range(RETUNE_RUNS):
+        if len(points) == 1:
+            vtune = searched[0] + (target_ghz - searched[1]) / gain
+        else:
+            vtune = secant(points[-2], points[-1], target_ghz)
+        vtune = min(max(vtune, low), high)
+        columns, point, window = measure_run(env, band, bank, code, vtune, target_ghz, index)
+        points.append((vtune, point["f_ghz"]))
+        if abs(error_pct(point["f_ghz"], target_ghz)) <= TOLERANCE_PCT:
+            break
+    return vtune, columns, point, window, index + 1
 
 
 def stress(columns, start, stop):
@@ -185,36 +329,51 @@ def supply_mw(columns, start, stop, vdd):
     return 1e3 * vdd * float(np.trapezoid(current, time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
 def main():
     env = spicerun.environment()
     if not os.environ.get("SIGNOFF_FOUT_GHZ"):
         raise MeasureError("SIGNOFF_FOUT_GHZ is not set")
     fout = float(os.environ["SIGNOFF_FOUT_GHZ"])
+    target = fout / 4
 
-    band, bank, vtune, runs = tune(env, fout / 4)
-    code, columns, last_ns, stop_ns = search(env, band, bank, vtune)
-    start, stop = (stop_ns - WINDOW_NS) * 1e-9, stop_ns * 1e-9
-    point = figures.operating_point(columns, start, stop)
+    band, bank, vtune, tune_runs, gain = tune(env, target)
+
+    code, columns, stop_ns = search(env, band, bank, vtune, target)
+    kicked = kick_times_ns(target)[1] * 1e-9
+    check_lock(columns, kicked, first_evaluation_ns() * 1e-9, SETTLE_CYCLES * CLOCK_NS * 1e-9)
+    searched = (vtune, tank_frequency_ghz(columns, (stop_ns - FREQUENCY_NS) * 1e-9, stop_ns * 1e-9))
+
+    vtune, columns, point, (start, stop), retune_runs = retune(env, band, bank, code, target,
+                                                              searched, gain)
     vce_max, emitter_min = stress(columns, start, stop)
+    fout_actual = 4 * point["f_ghz"]
 
     print(f"p4_dbm = {point['p4_dbm']:.3f}")
     print(f"iq_error_deg = {point['iq_error_deg']:.3f}")
     print(f"supply_mw = {supply_mw(columns, start, stop, env['vdd']):.3f}")
     print(f"vce_max_v = {vce_max:.4f}")
     print(f"emitter_min_v = {emitter_min:.4f}")
-    print(f"fout_actual_ghz = {4 * point['f_ghz']:.3f}")
+    print(f"fout_actual_ghz = {fout_actual:.3f}")
     print(f"swing_v = {point['swing_v']:.4f}")
     print(f"band = {band}")
     print(f"bank = {bank}")
     print(f"vtune_v = {vtune:.4f}")
     print(f"code = {code}")
-    print(f"tuning_runs = {runs}")
+    print(f"tuning_runs = {tune_runs + retune_runs}")
+
+    if abs(error_pct(fout_actual, fout)) > TOLERANCE_PCT:
+        raise MeasureError(f"output at {fout_actual:.3f} GHz is {error_pct(fout_actual, fout):+.3f} % "
+                           f"from {fout:.3f} GHz after {retune_runs} runs at code {code}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (MeasureError, spicerun.SimulationError, harmonics.MeasureError) as error:
+    except (MeasureError, RawFileError, spicerun.SimulationError) as error:
         print(f"fourth: {error}", file=sys.stderr)
         sys.exit(1)
