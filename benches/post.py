@@ -49,8 +49,8 @@ def startup(folder):
 
 # windows of benches/whole.sp: vtune at mid-range, lowest and highest, per band
 WHOLE_WINDOWS = {
-    0: {"mid": (103.5e-9, 105.0e-9), "low": (107.0e-9, 108.5e-9), "high": (110.5e-9, 112.0e-9)},
-    1: {"mid": (192.0e-9, 193.5e-9), "low": (195.5e-9, 197.0e-9), "high": (199.0e-9, 200.5e-9)},
+    0: {"mid": (107.0e-9, 108.5e-9), "low": (110.5e-9, 112.0e-9), "high": (114.0e-9, 115.5e-9)},
+    1: {"mid": (195.0e-9, 196.5e-9), "low": (198.5e-9, 200.0e-9), "high": (202.0e-9, 203.5e-9)},
 }
 RAMP_END = 2e-9
 

@@ -19,18 +19,19 @@ xbrst  rst_n   rst_s  vdl 0  sg13g2_buf_1
 * Schedule
 * ------------------------------------------------------------------------------
 * The engine holds for 9 cycles and takes 3 a bit, so the band 0 search ends
-* near 102 ns. vtune then visits mid-range, its lowest and its highest for
-* 3.5 ns each, and band and bank change at 112 ns. The band buffer charges
-* the band switch gates slowly, so the engine can see band and bank on
-* different edges and restart twice, and the band 1 search ends between 182
-* and 190 ns. vtune visits the same three levels from 190 ns. The windows in
-* benches/post.py follow these times.
-Vtune  vts  0  PWL(0 {vmid} 105n {vmid} 105.2n {vlow} 108.5n {vlow}
-+                               108.7n {vhigh} 112n {vhigh} 112.2n {vmid}
-+                               193.5n {vmid} 193.7n {vlow} 197n {vlow} 197.2n {vhigh})
-Vband  band_s  0  PWL(0 0 112n 0 112.1n {vdd})
+* near 102 ns, or a cycle later where the reset leaves its synchroniser on
+* the next edge of the ramp (ss_cold). vtune then visits mid-range, its
+* lowest and its highest for 3.5 ns each, and band and bank change at
+* 115.5 ns. The band buffer charges the band switch gates slowly, so the
+* engine can see band and bank on different edges and restart twice, and the
+* band 1 search ends between 186 and 194 ns. vtune visits the same three
+* levels from 194 ns. The windows in benches/post.py follow these times.
+Vtune  vts  0  PWL(0 {vmid} 108.5n {vmid} 108.7n {vlow} 112n {vlow}
++                               112.2n {vhigh} 115.5n {vhigh} 115.7n {vmid}
++                               196.5n {vmid} 196.7n {vlow} 200n {vlow} 200.2n {vhigh})
+Vband  band_s  0  PWL(0 0 115.5n 0 115.6n {vdd})
 xbband   band   band_s   vdl 0  sg13g2_buf_1
-Vbank  bank_s  0  PWL(0 0 112n 0 112.1n {vdd})
+Vbank  bank_s  0  PWL(0 0 115.5n 0 115.6n {vdd})
 xbbank2  bank2  0        vdl 0  sg13g2_buf_1
 xbbank1  bank1  0        vdl 0  sg13g2_buf_1
 xbbank0  bank0  bank_s   vdl 0  sg13g2_buf_1
@@ -56,7 +57,7 @@ Ikick  0  xdut.ip  PULSE(0 1m 8n 5p 5p 10p 1)
 set xtrtol=7
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb) v(out)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(busy) v(railed) v(vdd)
-tran 1p 200.5n
+tran 1p 203.5n
 write whole.raw
 .endc
 

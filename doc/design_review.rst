@@ -135,7 +135,7 @@ for none, and the test or run that covers it.
        function had no figure.
      - no main-function figure
      - ``reltol=1e-3`` with a 1 ps step in every bench, ``xtrtol=7`` in the
-       deck with the engine, a 9-cycle hold and 3 cycles a bit, 200.5 ns in
+       deck with the engine, a 9-cycle hold and 3 cycles a bit, 203.5 ns in
        all.
      - ``whole`` rows at three corners in CI, run budget note
    * - DR13
