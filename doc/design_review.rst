@@ -150,8 +150,9 @@ for none, and the test or run that covers it.
        1.2 % away from the output frequency.
      - wrong figures at the calibrated code
      - Both tanks kicked in quadrature, a lock check printed and enforced
-       before the first decision, the engine's cycles a bit, and vtune
-       retuned at the searched code to within 0.2 % of the output frequency.
+       before the first decision, at least the engine's settling time a bit,
+       and vtune retuned at the searched code to within 0.2 % of the output
+       frequency.
      - ``fourth`` rows at three corners
    * - DR15
      - Mismatch leaves only 2 of 10 samples with 15 dB of 2nd and 6th
@@ -176,5 +177,7 @@ for none, and the test or run that covers it.
        circuit.
      - small
      - Kept at 0.098 V and judged in the whole circuit, where both bands'
-       swings after calibration fall inside the swing row.
+       swings after calibration lie within 4.5 % of the target at every
+       corner. Band 1 rails at code 31 at ff_hot, because its swing peaks
+       near 1.27 V there, below the trip.
      - ``whole`` swing rows at three corners

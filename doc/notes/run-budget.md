@@ -1,17 +1,21 @@
 # Run budget
 
-The times below are wall times of single jobs in `signoff sim` runs at tt in this session, with seven or eight jobs sharing the 8 cores, one ngspice thread each. ngspice takes about 0.5 ps steps on the tanks at the swing target, and about 0.15 ps while a tank is driven well past it.
+The table below gives every job of the CI run of 2026-12-20 on a fresh clone of commit 2e8a472 (`.ci/run` with an empty HOME, 8 cores). Each job is one ngspice thread, so its wall time is close to its CPU time. The times were read from the first and last files of each run folder.
 
-| Bench | Jobs in CI | Simulated time a job | Wall minutes a job (tt) |
+| Bench | Jobs in CI | Simulated time a job | Minutes a job |
 |---|---|---|---|
-| tuning | 3 | 2 x 4 ns | 4 |
-| fourth | 15 | 3 x 3 ns of tuning, 47 ns of search and window | 8 to 9 |
-| startup | 6 | 60 ns | 11 |
-| mismatch | 10 (at tt) | 6 ns | about 2 |
-| whole | 3 | 277.5 ns | stopped at the 90-minute limit at every corner |
-| engine | 1 | Icarus | under 1 |
-| flow | 1 | OpenROAD | 2 |
+| tuning | 3 | 2 x 4 ns | 1.2 to 1.3 |
+| fourth | 15 | 2 ns tuning runs, a 62 ns search, 3.5 ns measurement runs | 6.5 to 11.2 |
+| mismatch | 10 (tt) | 6 ns | 0.5 to 0.8 |
+| startup | 6 | 60 ns | 6.7 to 7.5 |
+| whole | 3 | 203.5 ns with the engine in d_cosim | 27.1 (tt), 31.6 (ss_cold), 25.5 (ff_hot) |
+| tail_step | 3 | 144 ns, no oscillator | 0.5 |
+| engine | 1 | Icarus | under 0.1 |
+| flow | 1 | OpenROAD | 2.8 |
+| hq_core tuning | 3 | 2 x 4 ns | 0.8 to 0.9 |
 
-The fourth bench decides a bit after two clock cycles instead of the engine's four, and holds the first trial for one cycle, to keep its fifteen jobs near 9 minutes each. The whole bench runs the engine at its own timing.
+The run took 42.6 minutes of wall time and 267 CPU-minutes, with 41.4 minutes in the spec check of `signoff/hasquad.toml`. signoff started the whole jobs 9.5 minutes in, after the first fourth jobs, so they set the wall time. The block benches with no row (coupling_cell, core_osc, detector, comparator, cosim_demo) are not run by `signoff run`.
 
-The CI run of 2026-12-20 on a fresh clone took 105 minutes of wall time, 6298 s in the spec check. The whole bench was the long pole: its three jobs started about 14 minutes in and were stopped by their 90-minute limit with no figure. That is over the 45 minutes at which the windows and searches must be shortened. The whole bench must be cut to about a third of its cost. The tanks sit well above the swing target during the 16-cycle wait at the first trial code, where ngspice takes 0.15 ps steps, so a lower start-up code and a whole bench split into a job for each band (with the restart on a band change kept in the engine testbench) are the next steps.
+Alone at tt, with `signoff sim signoff/hasquad.toml whole --corner tt`, the whole bench took 25.0 CPU-minutes on the 200.5 ns schedule that preceded the present one, inside its budget of 45. `make sim` runs that job.
+
+The settings behind these times are in the note on the whole bench's time-out: `reltol=1e-3` with a 1 ps step in every bench, `xtrtol=7` in the deck with the engine, and the engine's 9-cycle hold and three cycles a bit.
