@@ -66,6 +66,26 @@ def swing_error_pct(swing, target=TARGET_SWING):
 # Start-up
 # ------------------------------------------------------------------------------
 
+def phase_windows(columns, start, stop, frequency, periods):
+    """Ends of windows of a few periods, one period apart from start to stop, with each I/Q error."""
+    time = columns["time"]
+    i_diff = columns["v(xdut.ip)"] - columns["v(xdut.in)"]
+    q_diff = columns["v(xdut.qp)"] - columns["v(xdut.qn)"]
+    period = 1.0 / frequency
+    ends = np.arange(stop, start + periods * period, -period)[::-1]
+    errors = np.array([harmonics.iq_error_deg(time, i_diff, q_diff, frequency, periods, end)
+                       for end in ends])
+    return ends, errors
+
+
+def held_since(ends, good):
+    """End of the first window after which every window is good; the last must be good."""
+    if not good[-1]:
+        raise MeasureError("the last window does not hold")
+    bad = np.nonzero(~good)[0]
+    return ends[0] if len(bad) == 0 else ends[bad[-1] + 1]
+
+
 def lock_time(columns, start, periods=4, phase_deg=LOCK_PHASE_DEG, node_volts=LOCK_NODE_VOLTS):
     """Time from start until I leads Q within phase_deg and the combining node is settled.
 
@@ -75,25 +95,20 @@ def lock_time(columns, start, periods=4, phase_deg=LOCK_PHASE_DEG, node_volts=LO
     """
     time = columns["time"]
     i_diff = columns["v(xdut.ip)"] - columns["v(xdut.in)"]
-    q_diff = columns["v(xdut.qp)"] - columns["v(xdut.qn)"]
     node = columns["v(xdut.cmb)"]
 
     tail = time >= time[-1] - 2e-9
     frequency = harmonics.fundamental_hz(time[tail], i_diff[tail])
     period = 1.0 / frequency
-    ends = np.arange(time[-1], start + periods * period, -period)[::-1]
+    ends, errors = phase_windows(columns, start, time[-1], frequency, periods)
     if len(ends) < 2 * periods:
         raise MeasureError("record too short for a lock time")
 
-    errors = np.array([harmonics.iq_error_deg(time, i_diff, q_diff, frequency, periods, end)
-                       for end in ends])
     levels = np.array([_mean_over(time, node, end - periods * period, end) for end in ends])
     good = (np.abs(errors) <= phase_deg) & (np.abs(levels - levels[-1]) <= node_volts)
     if not good[-periods:].all():
         raise MeasureError(f"not locked at the end of the record (last error {errors[-1]:.1f} deg)")
-    bad = np.nonzero(~good)[0]
-    first = 0 if len(bad) == 0 else bad[-1] + 1
-    return ends[first] - start, errors[-1]
+    return held_since(ends, good) - start, errors[-1]
 
 
 def _mean_over(time, value, start, stop):

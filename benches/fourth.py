@@ -231,11 +231,8 @@ def lock_windows(columns, start, stop, periods=LOCK_PERIODS):
     q_diff = columns["v(xdut.qp)"] - columns["v(xdut.qn)"]
     keep = (time >= stop - FREQUENCY_NS * 1e-9) & (time <= stop)
     frequency = harmonics.fundamental_hz(time[keep], i_diff[keep])
-    period = 1.0 / frequency
 
-    ends = np.arange(stop, start + periods * period, -period)[::-1]
-    errors = np.array([harmonics.iq_error_deg(time, i_diff, q_diff, frequency, periods, end)
-                       for end in ends])
+    ends, errors = figures.phase_windows(columns, start, stop, frequency, periods)
     ratios = np.array([harmonics.amplitude(time, q_diff, frequency, 1, periods, end)
                        / harmonics.amplitude(time, i_diff, frequency, 1, periods, end)
                        for end in ends])
@@ -250,10 +247,7 @@ def locked(errors, ratios):
 def lock_since(ends, errors, ratios):
     """End of the first window after which every window is locked, None if the last is not."""
     good = locked(errors, ratios)
-    if not good[-1]:
-        return None
-    bad = np.nonzero(~good)[0]
-    return ends[0] if len(bad) == 0 else ends[bad[-1] + 1]
+    return figures.held_since(ends, good) if good[-1] else None
 
 
 def check_lock(columns, start, evaluation, settle):

@@ -82,3 +82,16 @@ def test_target_file_without_one_plain_value_fails(tmp_path, text):
 def test_missing_target_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         figures.read_target(tmp_path / "absent.inc")
+
+
+@pytest.mark.parametrize("good, expected", [([True, True, True, True], 0.0),
+                                            ([True, False, True, True], 2.0),
+                                            ([False, True, False, True], 3.0)])
+def test_held_since_follows_the_last_bad_window(good, expected):
+    ends = np.array([0.0, 1.0, 2.0, 3.0])
+    assert figures.held_since(ends, np.array(good)) == expected
+
+
+def test_held_since_refuses_a_last_bad_window():
+    with pytest.raises(MeasureError, match="last window"):
+        figures.held_since(np.array([0.0, 1.0]), np.array([True, False]))
