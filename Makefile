@@ -10,12 +10,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: build
 
 include mk/engine.mk
+include mk/layout.mk
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
 
-build: engine-build
+build: engine-build layout
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

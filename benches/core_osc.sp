@@ -39,13 +39,15 @@ Xbk0    bank0   bank0_s vdd  vss  sg13g2_buf_4
 * Device under test
 * ------------------------------------------------------------------------------
 Xcore   vdd vss tail_i tail_q vtune band bank2 bank1 bank0
-+       ip in icp icn isp isn qp qn qcp qcn qsp qsn s1 s2 s3 s4 cmb out  hq_core
++       ip in icp icn isp isn qp qn qcp qcn qsp qsn s1 s2 s3 s4 cmb out trap shunt
++       hq_core
 XLi     ip in icp icn isp isn vdd  hq_inductor
 XLq     qp qn qcp qcn qsp qsn vdd  hq_inductor
 XLs1    s1 cmb  hq_source_inductor
 XLs2    s2 cmb  hq_source_inductor
 XLs3    s3 cmb  hq_source_inductor
 XLs4    s4 cmb  hq_source_inductor
+XLo     trap out shunt  hq_output_inductor
 Rload   out vss  50
 
 * Detector followers on the I ends and their dummy on the Q ends

@@ -7,6 +7,7 @@
 * their schematics here.
 .include cells/hq_inductor.spice
 .include cells/hq_source_inductor.spice
+.include cells/hq_output_inductor.spice
 .include cells/hq_tail.spice
 .include cells/hq_bias.spice
 .include cells/hq_detector.spice

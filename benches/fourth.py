@@ -61,8 +61,25 @@ PLAN_GHZ = {(0, 7): 20.5, (0, 6): 21.0, (0, 5): 21.4, (0, 4): 21.9,
 
 TANKS = "v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)"
 SEARCH_SAVED = f"{TANKS} v(dec)"
+GATE_SAVED = ("v(vtune) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) "
+              "v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)")
 MEASURE_SAVED = (f"{TANKS} v(xdut.icp) v(xdut.icn) v(xdut.qcp) v(xdut.qcn) "
-                 "v(xdut.tail_i) v(xdut.tail_q) v(out) i(vdd)")
+                 f"v(xdut.tail_i) v(xdut.tail_q) v(out) i(vdd) {GATE_SAVED}")
+
+# group, gate, drain and source of the thin-oxide devices on the tanks
+# The varactor gates are AC-coupled to the tank ends inside the core, and
+# their drain and source are on vtune. The coupling sources reach cmb through
+# the source inductors, so the channel ends are s1 to s4, not cmb.
+GATE_TERMINALS = (
+    ("varactor", "v(xdut.xcore.gip)", "v(vtune)",   "v(vtune)"),
+    ("varactor", "v(xdut.xcore.gin)", "v(vtune)",   "v(vtune)"),
+    ("varactor", "v(xdut.xcore.gqp)", "v(vtune)",   "v(vtune)"),
+    ("varactor", "v(xdut.xcore.gqn)", "v(vtune)",   "v(vtune)"),
+    ("coupling", "v(xdut.qp)", "v(xdut.ip)", "v(xdut.s1)"),
+    ("coupling", "v(xdut.in)", "v(xdut.qp)", "v(xdut.s2)"),
+    ("coupling", "v(xdut.qn)", "v(xdut.in)", "v(xdut.s3)"),
+    ("coupling", "v(xdut.ip)", "v(xdut.qn)", "v(xdut.s4)"),
+)
 
 
 # ------------------------------------------------------------------------------
@@ -316,6 +333,26 @@ def stress(columns, start, stop):
     return harmonics.worst(vce, "high"), harmonics.worst(emitters, "low")
 
 
+def gate_stress(columns, start, stop, terminals=GATE_TERMINALS):
+    """Largest gate-to-drain or gate-to-source magnitude of each group over the window."""
+    needed = dict.fromkeys(["time"] + [node for _, *nodes in terminals for node in nodes])
+    missing = [node for node in needed if node not in columns]
+    if missing:
+        raise MeasureError(f"the measurement record lacks {' '.join(missing)}")
+    time = columns["time"]
+    keep = (time >= start) & (time <= stop)
+    if not keep.any():
+        raise MeasureError(f"no points from {start:.3e} to {stop:.3e} for the gate stress")
+
+    peaks = {}
+    for group, gate, drain, source in terminals:
+        gate_v = columns[gate][keep]
+        peak = max(np.abs(gate_v - columns[drain][keep]).max(),
+                   np.abs(gate_v - columns[source][keep]).max())
+        peaks.setdefault(group, []).append(float(peak))
+    return {group: harmonics.worst(values, "high") for group, values in peaks.items()}
+
+
 def supply_mw(columns, start, stop, vdd):
     time = columns["time"]
     keep = (time >= start) & (time <= stop)
@@ -344,6 +381,7 @@ def main():
     vtune, columns, point, (start, stop), retune_runs = retune(env, band, bank, code, target,
                                                               searched, gain)
     vce_max, emitter_min = stress(columns, start, stop)
+    gate_max = gate_stress(columns, start, stop)
     fout_actual = 4 * point["f_ghz"]
 
     print(f"p4_dbm = {point['p4_dbm']:.3f}")
@@ -351,6 +389,9 @@ def main():
     print(f"supply_mw = {supply_mw(columns, start, stop, env['vdd']):.3f}")
     print(f"vce_max_v = {vce_max:.4f}")
     print(f"emitter_min_v = {emitter_min:.4f}")
+    print(f"gate_stress_max_v = {max(gate_max.values()):.4f}")
+    for group, value in gate_max.items():
+        print(f"{group}_gate_max_v = {value:.4f}")
     print(f"fout_actual_ghz = {fout_actual:.3f}")
     print(f"swing_v = {point['swing_v']:.4f}")
     print(f"band = {band}")

@@ -41,10 +41,25 @@ def mismatch(folder):
     print(f"f_ghz = {point['f_ghz']:.4f}")
 
 
+# raw files of benches/startup.sp, one a start
+STARTS = ("band1", "band0", "noise")
+
+
 def startup(folder):
-    lock, error = figures.lock_time(read_raw(folder / "startup.raw"), start=0.0)
-    print(f"lock_ns = {lock * 1e9:.3f}")
-    print(f"final_iq_error_deg = {error:.3f}")
+    """Lock time of each start, then the worst; a start that never locks fails the bench."""
+    locks, failed = [], []
+    for start in STARTS:
+        try:
+            lock, error = figures.lock_time(read_raw(folder / f"startup_{start}.raw"), start=0.0)
+        except MeasureError as reason:
+            failed.append(f"{start}: {reason}")
+            continue
+        print(f"lock_{start}_ns = {lock * 1e9:.3f}")
+        print(f"final_iq_error_{start}_deg = {error:.3f}")
+        locks.append(lock)
+    if failed:
+        raise MeasureError("; ".join(failed))
+    print(f"lock_ns = {max(locks) * 1e9:.3f}")
 
 
 # windows of benches/whole.sp: vtune at mid-range, lowest and highest, per band

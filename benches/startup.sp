@@ -1,13 +1,14 @@
 * hasquad start-up from a supply ramp
 * ==============================================================================
-* startup.sp   Supply ramp to quadrature lock from either sense
+* startup.sp   Supply ramp to quadrature lock in both bands
 * ==============================================================================
 
-.param kick = 1
-.param vtune_v = {vdd / 2}  clk_delay = 1n
-.param band = 0  bank2 = 0  bank1 = 0  bank0 = 0
+.param kick = 1  kick_amp = 1m
+.param vtune_v = 0.71  clk_delay = 1n
+.param band = 1  bank2 = 0  bank1 = 0  bank0 = 1
 .param code4 = 1  code3 = 0  code2 = 0  code1 = 0  code0 = 0
 .param quarter = {0.25 / 24g}  kick_at = 8n
+.csparam kick_sense = {kick}
 
 Vdd   vdd  0  PWL(0 0 1n {vdd})
 .include benches/include/io.inc
@@ -22,13 +23,49 @@ Vdd   vdd  0  PWL(0 0 1n {vdd})
 * bias is up and reach Q a quarter period after I (kick = 1) or a quarter
 * period before it (kick = -1).
 .include benches/include/tank_noise.inc
-Ikick_i   0  xdut.ip  PULSE(0 1m {kick_at + quarter} 5p 5p 10p 1)
-Ikick_q   0  xdut.qp  PULSE(0 1m {kick_at + quarter + kick * quarter} 5p 5p 10p 1)
+Ikick_i   0  xdut.ip  PULSE(0 {kick_amp} {kick_at + quarter} 5p 5p 10p 1)
+Ikick_q   0  xdut.qp  PULSE(0 {kick_amp} {kick_at + quarter + kick * quarter} 5p 5p 10p 1)
 
+* ------------------------------------------------------------------------------
+* Starts
+* ------------------------------------------------------------------------------
+* The code is the engine's start-up code 10000. Band 1 runs in bank 1 and
+* band 0 in bank 6, the banks of the fourth bench at 108 and 84 GHz, with
+* vtune near mid-range. The start from noise alone runs in band 1 for
+* kick = 1 and in band 0 for kick = -1, so the two jobs of a corner cover
+* both bands. 52 ns lets a lock up to the 50 ns limit show that it holds.
 .control
-save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb) v(out)
-tran 1p 60n
-write startup.raw
+* reset drops the save list, so each run names its vectors again
+save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb)
+
+* band 1, bank 1
+tran 1p 52n
+write startup_band1.raw
+
+* band 0, bank 6
+alterparam band = 0
+alterparam bank2 = 1
+alterparam bank1 = 1
+alterparam bank0 = 0
+alterparam vtune_v = 0.66
+reset
+save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb)
+tran 1p 52n
+write startup_band0.raw
+
+* noise alone
+alterparam kick_amp = 0
+if kick_sense > 0
+  alterparam band = 1
+  alterparam bank2 = 0
+  alterparam bank1 = 0
+  alterparam bank0 = 1
+  alterparam vtune_v = 0.71
+end
+reset
+save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb)
+tran 1p 52n
+write startup_noise.raw
 .endc
 
 .end

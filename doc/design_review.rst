@@ -99,10 +99,11 @@ for none, and the test or run that covers it.
        so 20 fF of layout load per end could pull band 1 below 27 GHz
        unseen.
      - loses tuning at layout
-     - Not built yet. A configuration of kind analog for the drawn core runs
-       ``tuning`` and ``fourth`` on its extracted netlist with schematic
-       tails. The layout and that configuration stand in the pending list.
-     - pending list
+     - The core is drawn, and its configuration of kind analog runs
+       ``tuning`` on the extracted core. The benches of the quadrature
+       source still simulate the schematic core, which stands in the
+       pending list.
+     - ``hq_core`` tuning_high on the extracted core, pending list
    * - S2
      - A search at one end of the tuning range, followed by a move of
        ``vtune`` to the other end, changes the tank loss and moves the swing
@@ -142,8 +143,14 @@ for none, and the test or run that covers it.
      - Band 1 holds both quadrature senses, and the start-up bench runs in
        band 0 only.
      - loses function in band 1
-     - Not fixed yet. The ``startup`` row still runs in band 0 only.
-     - none yet
+     - Two faults. After the supply ramp the open band switch kept its
+       channel near VDD for about 40 ns, so a start in band 1 ran in band 0;
+       clamps gated by band now pull the channel down. With the band in
+       place, band 1 at ss_cold held only the wrong sense; each base now
+       takes the other tank's end through 2 kohm, whose lagging current
+       favours I leading (note on the quadrature sense).
+     - ``startup`` in band 1, bank 1 and band 0, bank 6, from both kicks
+       and from noise alone, at three corners
    * - DR14
      - The fourth bench decided on two cycles a bit after a kick into I
        only, while quadrature was still pulling in, and measured up to
@@ -158,13 +165,23 @@ for none, and the test or run that covers it.
      - Mismatch leaves only 2 of 10 samples with 15 dB of 2nd and 6th
        rejection.
      - loses spurs
-     - Not fixed yet. The spurs row stands in the pending list.
+     - Contributions from deterministic 1-sigma offsets first (note on the
+       mismatch contributions): the tail DAC bit's channel length, then the
+       core npn13G2 area. Each side of each pair is now six Nx=1 instances,
+       and a trap pair at 48 GHz keeps the 2nd harmonic out of the load. With
+       the base resistors of DR13 the ten samples give 30.1 dB at worst.
      - ``mismatch`` spurs row
    * - DR16
      - The varactor gate can reach about 1.8 V above its channel at 1.32 V.
      - reliability
-     - Not fixed yet. No bench prints the stress so far.
-     - none yet
+     - The fourth bench prints the largest gate-to-channel voltage of the
+       varactors and the coupling devices. At 1.32 V with vtune at 0.15 V
+       the varactors reached 1.83 V against the kit's 1.6 V (note on the
+       device stress). Each varactor gate is now AC-coupled to its end and
+       held at 0.76 of VDD, which keeps it at or below 1.43 V at the three
+       corners. A wider varactor behind a larger MIM failed tuning_high on
+       the drawn core.
+     - ``fourth`` stress figures at 1.32 V, tuning rows
    * - DR17
      - The tail step bench drove the code bits from sg13g2_buf_4, the engine
        from sg13g2_buf_1.
@@ -178,6 +195,8 @@ for none, and the test or run that covers it.
      - small
      - Kept at 0.098 V and judged in the whole circuit, where both bands'
        swings after calibration lie within 4.5 % of the target at every
-       corner. Band 1 rails at code 31 at ff_hot, because its swing peaks
-       near 1.27 V there, below the trip.
+       corner. The first circuit railed band 1 at code 31 at ff_hot, with
+       its swing peaking near 1.27 V below the trip. With the base resistors
+       of DR13 band 1 needs less current, and the fourth bench calibrates
+       the 108 GHz point at ff_hot to code 18.
      - ``whole`` swing rows at three corners

@@ -13,6 +13,7 @@ import fourth  # noqa: E402
 import post  # noqa: E402
 
 from analysis.harmonics import MeasureError  # noqa: E402
+from test_figures import record  # noqa: E402
 
 
 def test_secant_lands_on_a_line():
@@ -86,3 +87,29 @@ def test_search_end_takes_the_last_fall_before_the_window(falls):
 def test_search_end_without_a_fall_fails():
     with pytest.raises(MeasureError, match="never falls"):
         post.search_end(busy_columns(()), 13e-9)
+
+
+# ------------------------------------------------------------------------------
+# Start-up post
+# ------------------------------------------------------------------------------
+
+def startup_records(monkeypatch, locks):
+    """Feed post.startup one synthetic record a start, locking at the given times."""
+    records = {f"startup_{start}.raw": record(lock, 30e-9, error_before=180.0 if lock > 30e-9 else 60.0)
+               for start, lock in zip(post.STARTS, locks)}
+    monkeypatch.setattr(post, "read_raw", lambda path: records[Path(path).name])
+
+
+def test_startup_prints_the_worst_start(monkeypatch, capsys):
+    startup_records(monkeypatch, [12e-9, 18e-9, 9e-9])
+    post.startup(Path("."))
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["lock_ns"]) == pytest.approx(float(lines["lock_band0_ns"]))
+    assert float(lines["lock_ns"]) == pytest.approx(18.0 + 4 / 24, abs=0.05)
+
+
+def test_startup_fails_when_one_start_keeps_the_wrong_sense(monkeypatch, capsys):
+    startup_records(monkeypatch, [12e-9, 40e-9, 9e-9])
+    with pytest.raises(MeasureError, match="band0"):
+        post.startup(Path("."))
+    assert "lock_ns" not in capsys.readouterr().out

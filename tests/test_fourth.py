@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_fourth.py   Search timing, kicks and lock check of the fourth bench
+# test_fourth.py   Search timing, lock check and gate stress of the fourth bench
 # ==============================================================================
 
 import sys
@@ -168,3 +168,102 @@ def test_secant_refuses_equal_frequencies():
 def test_error_pct_signs():
     assert fourth.error_pct(24.048, 24.0) == pytest.approx(0.2)
     assert fourth.error_pct(23.952, 24.0) == pytest.approx(-0.2)
+
+
+# ------------------------------------------------------------------------------
+# Gate stress of the thin-oxide devices
+# ------------------------------------------------------------------------------
+
+CORE = Path(__file__).resolve().parent.parent / "cells" / "hq_core.spice"
+
+
+def tanks(swing, vtune, source, stop=2e-9, gate_bias=1.0, gate_ratio=0.9):
+    """Ends at 1.32 V swinging swing each in quadrature, vtune and the coupling sources steady.
+
+    Each varactor gate follows its end by gate_ratio around gate_bias.
+    """
+    time = np.arange(0.0, stop, 0.5e-12)
+    phase = 2 * np.pi * FREQUENCY * time
+    columns = {"time": time, "v(vtune)": np.full_like(time, vtune)}
+    for name, shift in (("ip", 0.0), ("qp", -90.0), ("in", 180.0), ("qn", 90.0)):
+        wave = np.cos(phase + np.radians(shift))
+        columns[f"v(xdut.{name})"] = 1.32 + swing * wave
+        columns[f"v(xdut.xcore.g{name})"] = gate_bias + gate_ratio * swing * wave
+    for index in range(1, 5):
+        columns[f"v(xdut.s{index})"] = np.full_like(time, source)
+    return columns
+
+
+def test_gate_stress_of_the_varactors():
+    peaks = fourth.gate_stress(tanks(0.65, 0.15, 1.32), 0.5e-9, 2e-9)
+    assert peaks["varactor"] == pytest.approx(1.0 + 0.9 * 0.65 - 0.15, abs=1e-4)
+    assert peaks["coupling"] == pytest.approx(0.65 * np.sqrt(2), abs=1e-3)
+
+
+def test_gate_stress_of_the_coupling_sources():
+    peaks = fourth.gate_stress(tanks(0.65, 1.8, 0.2), 0.5e-9, 2e-9)
+    assert peaks["coupling"] == pytest.approx(1.32 + 0.65 - 0.2, abs=1e-4)
+    assert peaks["varactor"] == pytest.approx(1.8 - (1.0 - 0.9 * 0.65), abs=1e-4)
+
+
+def test_gate_stress_keeps_to_the_window():
+    columns = tanks(0.3, 0.15, 1.0)
+    gate = "v(xdut.xcore.gip)"
+    columns[gate] = np.where(columns["time"] < 0.5e-9, 3.0, columns[gate])
+    peaks = fourth.gate_stress(columns, 0.5e-9, 2e-9)
+    assert peaks["varactor"] == pytest.approx(1.0 + 0.9 * 0.3 - 0.15, abs=1e-4)
+
+
+@pytest.mark.parametrize("node", ["v(vtune)", "v(xdut.s3)", "v(xdut.qn)", "v(xdut.xcore.gqn)"])
+def test_gate_stress_fails_on_a_missing_node(node):
+    columns = tanks(0.65, 0.15, 1.0)
+    del columns[node]
+    with pytest.raises(MeasureError, match=node.replace("(", r"\(").replace(")", r"\)")):
+        fourth.gate_stress(columns, 0.5e-9, 2e-9)
+
+
+def test_gate_stress_fails_on_an_empty_window():
+    with pytest.raises(MeasureError, match="no points"):
+        fourth.gate_stress(tanks(0.65, 0.15, 1.0), 3e-9, 4e-9)
+
+
+def test_measurement_saves_every_gate_terminal():
+    saved = fourth.MEASURE_SAVED.split()
+    for _, *nodes in fourth.GATE_TERMINALS:
+        assert all(node in saved for node in nodes)
+
+
+def core_device(name):
+    """Drain, gate and source nets of one instance in the core netlist."""
+    for line in CORE.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == name:
+            return fields[1:4]
+    raise AssertionError(f"no {name} in {CORE}")
+
+
+def core_ports():
+    """Port nets of hq_core, which the top names alike."""
+    text = CORE.read_text()
+    header = text[text.index(".subckt hq_core"):].split("\n")
+    ports = header[0].split()[2:]
+    for line in header[1:]:
+        if not line.startswith("+"):
+            break
+        ports += line[1:].split()
+    return ports
+
+
+def bench_node(net):
+    if net == "vtune":
+        return "v(vtune)"
+    return f"v(xdut.{net})" if net in core_ports() else f"v(xdut.xcore.{net})"
+
+
+DEVICES = ["XVip", "XVin", "XVqp", "XVqn", "XK1", "XK2", "XK3", "XK4"]
+
+
+@pytest.mark.parametrize("name, terminals", list(zip(DEVICES, fourth.GATE_TERMINALS)))
+def test_gate_terminals_follow_the_core(name, terminals):
+    drain, gate, source = core_device(name)
+    assert terminals[1:] == tuple(bench_node(net) for net in (gate, drain, source))

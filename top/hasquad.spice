@@ -10,7 +10,8 @@
 * ------------------------------------------------------------------------------
 
 xcore  vdd vss tail_i tail_q vtune band bank2 bank1 bank0
-+      ip in icp icn isp isn qp qn qcp qcn qsp qsn s1 s2 s3 s4 cmb out hq_core
++      ip in icp icn isp isn qp qn qcp qcn qsp qsn s1 s2 s3 s4 cmb out trap shunt
++      hq_core
 
 xli    ip in icp icn isp isn vdd hq_inductor
 xlq    qp qn qcp qcn qsp qsn vdd hq_inductor
@@ -19,6 +20,8 @@ xls1   s1 cmb hq_source_inductor
 xls2   s2 cmb hq_source_inductor
 xls3   s3 cmb hq_source_inductor
 xls4   s4 cmb hq_source_inductor
+
+xlo    trap out shunt hq_output_inductor
 
 * ------------------------------------------------------------------------------
 * Tails and bias

@@ -8,8 +8,9 @@ hasquad is a two-band quadrature LC source on IHP SG13G2 for a rotational-spectr
  +----v-----v-----v-----------------+  ends, collector taps,  +-------------+
  | hq_core                          |  switch taps, centre    | hq_inductor |
  |  oscillator I     oscillator Q   |<----------------------->|   x2        |
- |  coupling network, Cout ---------+-----> out (50 ohm load)  +-------------+
+ |  coupling network, output net ---+-----> out (50 ohm load)  +-------------+
  |                                  |<------>  hq_source_inductor x4
+ |                                  |<------>  hq_output_inductor (2nd-harmonic traps)
  +--+-----------+----------+--------+
     | tail_i    | tail_q   | ip in qp qn (outer ends)
  +--v------+ +--v------+ +-v-----------+  det  +---------------+  dec  +--------+
@@ -79,7 +80,7 @@ Two commands do all the set-up on a fresh machine.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It reads `signoff/hasquad.toml`, which includes the locked limits in `signoff/hasquad.limits.toml`, runs every bench at the typical, slow-cold and fast-hot corners and holds each figure to the specification. `signoff/hq_core.toml` includes `signoff/hq_core.limits.toml` and judges the drawn core, which has no layout yet, so its one row is pending. The command's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every unmet row with its best figure and every part that is not built yet.
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It reads `signoff/hasquad.toml`, which includes the locked limits in `signoff/hasquad.limits.toml`, runs every bench at the typical, slow-cold and fast-hot corners and holds each figure to the specification. `signoff/hq_core.toml` includes `signoff/hq_core.limits.toml` and judges the drawn core, whose layout `make layout` builds from `layout/hq_core.py` into `build/gds/`. The command's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every unmet row with its best figure and every part that is not built yet.
 
 ## Layout of the repository
 
@@ -92,5 +93,6 @@ The project needs the `signoff` command, which is installed on the machine and i
 | `analysis/` | raw-file reader, harmonic and phase extractors |
 | `tests/` | pytest tests, the engine's Icarus testbench, and `tests/cases/` with the synthetic raw files and their generator |
 | `flow/` | the engine's OpenROAD-flow-scripts configuration |
+| `layout/` | the KLayout script that draws the core, and the script that pictures it |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review and the design notes |

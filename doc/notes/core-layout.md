@@ -1,0 +1,87 @@
+# Core layout
+
+The oscillator core hq_core is drawn by a KLayout script from the kit's PCells (sg13_lv_nmos, cap_cmim, rppd, ptap1) and the npn13G2 cell of the kit's primitive library. It is wired with rectangles and via stacks that the script computes from the placement. Every instance of the schematic is drawn at its schematic size. The cparasitic wire loads are not drawn, because extraction now supplies that capacitance. `make layout` writes the GDS and the netlist that it is matched against, which is the schematic without those loads.
+
+## 1. Floorplan
+
+The Q oscillator is drawn as one half cell on the right, and the I oscillator is the same cell mirrored about the vertical axis. The coupling network sits on that axis. Each half is close to symmetric about the horizontal axis, with the positive tank end on a TopMetal1 bus above and the negative end on a bus below. The groups are placed as follows, from the middle outward:
+
+| Group | Placement |
+|---|---|
+| Coupling XK1 to XK4 | one column on the axis, each device taking one end of each core |
+| Varactors | next to the drops, each beside its own bus |
+| Varactor coupling MIMs Cv | beside each varactor, across its bus |
+| Varactor gate resistors Rv | from the outer edge of each Cv outward, past the sense feeds |
+| Capacitor banks | three strips, MIM pairs on the buses, switch and channel resistors between them |
+| Cross-coupled pairs | twelve npn13G2 in two rows, Cc on the buses, bias resistors above the bus |
+| Band switch | outermost, the two 73 um MIMs above and below the 300 um switch |
+| Output network | below the coupling column, next to cmb |
+| Sense resistors | above and below the coupling column, at the tank end that feeds each |
+| Divider and Cvb | Rvt above the vdd line on the axis, Rvb and Cvb below the output network |
+
+Each tank bus ends in a drop to the coupling column, at 5 um from the axis for the positive ends and 10 um for the negative ends. A coupling device reaches one drop on each side with its drain and gate bars, and the two runs from one tank end are the same length. XK1 and XK3 join the two positive and the two negative ends, and XK2 and XK4 cross between them. The source taps s1 to s4 are labelled on the source bars.
+
+Each varactor gate reaches the bottom plate of its coupling MIM through a Metal5 tab of under 3 um. The MIM lies across the bus, so its top plate is part of the bus and the tank end needs no lead. The gate resistor starts at the outer edge of the bottom plate and runs away from the core, under the sense feeds and the vdd line, to a vbv line on Metal3. The upper and lower vbv lines are joined once, on Metal4 along the axis between the drops. The link leaves the axis above the output network and passes it on the Q side, between the cmb and shunt MIMs. The upper divider resistor hangs from the vdd line beside the link. The lower divider resistor and the reservoir Cvb sit below the output network, and take vss from the bottom plate of the shunt trap MIM. The divider resistors are drawn as strands in series, which LVS merges into one device.
+
+The sizes of the varactors and of their gate bias are kept in one table at the head of the script. The banks, the pairs and the band switch move outward with the width of Cv, and the vbv lines move outward with the length of Rv and Cvb.
+
+![Layout of hq_core, the I half on the left and the Q half on the right](../hq_core_layout.png)
+
+The picture is drawn by `layout/plot.py` from the GDS of the run in section 3.
+
+## 2. Matching
+
+Each side of a cross-coupled pair is six Nx=1 instances. They are placed in two rows of six in the order p n p n p n over n p n p n p, so both halves have the same centroid. The emitter and base lines run along each row on Metal3, and the two collector lines on Metal3 and Metal5, so the collectors do not couple side by side. The rows are joined at their ends on Metal4. The I and Q sides are exact mirror images.
+
+## 3. Results
+
+The figures below come from `signoff run signoff/hq_core.toml -j 3` on the working tree of this change (on commit 71e6c6d), with the tuning bench on the extracted layout (capacitance only). The varactor section of the schematic has 10 um varactors in two fingers, Cv of 16 um by 16 um, Rv of 40 um, Rvt of 46 um, Rvb of 146 um and Cvb of 20 um by 20 um, all rppd 0.5 um wide. The run ended SIGNOFF PASS.
+
+| Figure | Value |
+|---|---|
+| DRC errors (kit KLayout deck) | 0 |
+| LVS | matched |
+| Area | 60,522 um² |
+| Wiring capacitance (wiring_fF) | 915 fF |
+| tuning_high at tt, ss_cold, ff_hot | 27.59, 27.24, 27.91 GHz (limit 27 GHz) |
+| f_low of the same runs (band 0, bank 7, vtune 0.15 V) | 19.55, 19.26, 19.85 GHz |
+
+The extracted tank ends carry about 23 to 25 fF of wiring, the collectors about 10 fF and the bases 26 to 28 fF (figures read on the layout with 20 um Cv, section 4.5, whose floorplan is the same). The schematic budgets 20 fF and 8 fF for the first two and nothing for the bases. Each varactor gate node carries about 11 fF, most of it the bottom plate of Cv to the substrate. vbv carries 0.4 fF to cmb and 0.2 fF to each positive tank end.
+
+Before the gate bias was added, the same run gave an area of 54,921 um², 790 fF of wiring and tuning_high of 27.55, 27.39 and 27.72 GHz. The core is wider because Cv sits between the varactors and the banks, so each tank bus and each base feed is longer.
+
+## 4. Failures met
+
+### 4.1 DRC
+
+The first DRC run failed six rules.
+
+- Cnt.g (32). The poly bar that joins the gates ended at the outer gate edges, so the outer contacts overhung it by 15 nm. The bar now extends 0.14 um past the outer gates.
+- M1.b (18). Via stack pads 0.5 um tall on the 0.4 um terminal bars left 50 nm notches beside the next finger. Metal1 pads are now 0.4 um tall.
+- TM1.b (29). TopMetal1 leads narrower than the top plates of the bank MIMs left notches of under 1.64 um against the bus. The PCell insets TopMetal1 by an amount that changes with the size, so the script reads the plate width from the PCell and draws each lead at that width.
+- EXTB.b and Sal.b (2 each). Two base resistors were 0.3 um apart. Their pitch is now 1.4 um.
+- LU.b (4). The coupling devices were more than 20 um from a substrate tie. A tie now sits in the middle of the coupling column.
+
+### 4.2 LVS
+
+The first LVS run did not compare, because the schematic holds the ideal cparasitic wire loads, which signoff refuses. The layout is now matched against the schematic without them. LVS then matched at the first comparison.
+
+### 4.3 Tuning
+
+The first clean layout gave tuning_high of 26.60 GHz at ss_cold (26.65 at tt, 26.83 at ff_hot), against 28.24 GHz at ss_cold on the schematic. Scratch runs of the ss_cold deck with parts of the extracted capacitance removed showed where it went. With all wiring capacitance removed the core reached 30.25 GHz, and with only that of the tank ends removed 28.70 GHz. Removing that of the collectors gave 27.01 GHz, and that of the bases only 26.65 GHz.
+
+Cause. The sense resistors sat beside the bases, so 60 to 110 um of feed from each tank end crossed the core, two of them through the middle next to each other and next to the vdd line. That left 27 to 34 fF on each tank end, 4.5 fF of it to vdd and 3.8 fF between qp and qn. The two collector lines of each row ran side by side on Metal3, 0.4 um apart, with 8.7 fF between them.
+
+Fix. The sense resistors now sit at the tank ends, and the long feeds are on the base side, where their capacitance reaches the tank only through Cc. The second collector line moved to Metal5. This gave the figures quoted at the end of section 3 for the core before the gate bias. The base wiring rose from about 20 fF to 25 fF, which lowers the Cc divider. Even so, swing_high at ss_cold was 1.05 V on that layout, against 0.86 V on the first one.
+
+### 4.4 Varactor gate bias
+
+The gate bias was first drawn at the sizes of section 3. DRC and LVS passed at the first run. In that first layout the vbv link ran straight down the axis under the output MIM, and Cvb sat 2.5 um below it. Extraction gave vbv 1.80 fF to trap and 0.67 fF to cmb. The link now leaves the axis above the output network and passes it between the cmb and shunt MIMs, and Cvb sits 5 um below the output MIM. That leaves 0.16 fF to trap and 0.41 fF to cmb. With 16 um Cv the two Cv of one half, one above and one below the middle, are 11 um apart. The larger Cv of sizing attempt 1 came within 3 um, with 2.3 fF between qp and qn, so the script moves Cv 1.5 um further out when it is taller than 18.5 um.
+
+### 4.5 Tuning with the gate bias
+
+The varactor stress fix was first sized on the schematic with 15 um varactors in three fingers, Cv of 20 um by 20 um, Rvt of 48 um and Rvb of 144 um (note on varactor gate stress, sizing attempt 1). Drawn at those sizes, DRC and LVS passed, with 62,088 um² and 934 fF of wiring, but tuning_high on the extracted layout was 26.81, 26.50 and 27.10 GHz at tt, ss_cold and ff_hot, against 28.47 GHz at ss_cold on the schematic.
+
+Cause. Each gate node carries 10.8 to 11.8 fF of wiring that the schematic does not have, most of it the bottom plate of Cv. Cv is several times the varactor capacitance, so most of that capacitance appears across the tank in series with Cv. A scratch copy of the ss_cold deck with all capacitance of the four gate nodes removed (44.7 fF in all) gave 27.12 GHz, against 26.50 GHz with it, so layout alone could not recover the range. The same experiment at the sizes of section 3 gave 27.68 GHz against 27.24 GHz.
+
+Fix. The schematic went back to the first sizing, 10 um varactors with Cv of 16 um by 16 um (sizing attempt 2 of the stress note), which the layout passes with the figures of section 3. The bottom plate of Cv is part of the device, and placing the MIM the other way round would put its plate capacitance on the tank end instead, where it counts in full.
