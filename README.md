@@ -25,21 +25,21 @@ hasquad is a two-band quadrature LC source on IHP SG13G2 for a rotational-spectr
 
 ## Results
 
-The table below gives every row of the specification with its figures at the three corners, all on the schematic, with the IP's own tails, bias, detector and comparator in every bench. tt is 1.2 V and 27 C, ss_cold is 1.08 V and -20 C with wcs passives and bipolars, and ff_hot is 1.32 V and 85 C with bcs. Every figure comes from the CI run of 2026-12-20 on a fresh clone of commit 2e8a472 (`.ci/run`, which calls `make check`), and every row or item not met is listed in `signoff/pending` with its figure.
+The table below gives every row of the specification with its figures at the three corners, all on the schematic, with the IP's own tails, bias, detector and comparator in every bench. tt is 1.2 V and 27 C, ss_cold is 1.08 V and -20 C with wcs passives and bipolars, and ff_hot is 1.32 V and 85 C with bcs. Every figure comes from the CI run of 2026-12-20 on a fresh clone of commit 49f2c9a (`.ci/run`, which calls `make check`), and every row or item not met is listed in `signoff/pending` with its figure. In that run the fourth bench stopped at ff_hot and 96 GHz, where ngspice gave up with a time step too small in its first tuning run, so p4 and iq_phase have no figure there and stand in the pending list.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| tuning_low, GHz | at most 21.0 | 19.887 | 19.612 | 20.238 | tuning |
-| tuning_high, GHz | at least 27.0 | 28.755 | 28.243 | 28.933 | tuning |
-| p4 at 84 / 96 / 108 GHz, dBm | at least -28 | -25.02 / -25.56 / -22.42 | -26.42 / -27.32 / -23.90 | -23.07 / -23.25 / -22.88 | fourth |
-| iq_phase at 84 / 96 / 108 GHz, deg | at most 3 | 0.012 / 0.024 / 0.015 | 0.018 / 0.044 / 0.123 | 0.009 / 0.021 / 0.021 | fourth |
-| vce at 1.32 V, 84 / 108 GHz, V | at most 1.5 | 1.250 / 1.239 | 1.281 / 1.279 | 1.202 / 1.229 | fourth |
-| power at 84 / 96 / 108 GHz, mW | at most 46 (tt) | 26.64 / 20.45 / **46.20** | | | fourth |
-| spurs, dB | at least 15 | **-2.51** worst, 2 of 10 samples met | | | mismatch, 10 fixed seeds at tt |
-| swing, % | at most 12 | 2.78 | 2.74 | 4.47 | whole |
-| function_tt, dBm | at least -28 | -26.22 | | | whole |
-| function, dBm | at least -28 | -26.22 | **-28.32** | -23.59 | whole |
-| startup from kick 1 / -1, ns | at most 50 | 12.67 / 12.76 | 14.22 / 14.22 | 10.71 / 10.71 | startup |
+| tuning_low, GHz | at most 21.0 | 20.360 | 20.111 | 20.648 | tuning |
+| tuning_high, GHz | at least 27.0 | 29.303 | 28.992 | 29.567 | tuning |
+| p4 at 84 / 96 / 108 GHz, dBm | at least -28 | -23.02 / -23.55 / -23.66 | -24.04 / -25.54 / -24.47 | -23.43 / **no figure** / -21.24 | fourth |
+| iq_phase at 84 / 96 / 108 GHz, deg | at most 3 | 0.003 / 0.005 / 0.007 | 0.003 / 0.005 / 0.014 | 0.003 / **no figure** / 0.001 | fourth |
+| vce at 1.32 V, 84 / 108 GHz, V | at most 1.5 | 1.209 / 1.190 | 1.281 / 1.235 | 1.162 / 1.155 | fourth |
+| power at 84 / 96 / 108 GHz, mW | at most 46 (tt) | 25.02 / 20.77 / 35.17 | | | fourth |
+| spurs, dB | at least 15 | 34.30 worst, 10 of 10 samples met | | | mismatch, 10 fixed seeds at tt |
+| swing, % | at most 12 | 4.17 | 4.11 | 2.06 | whole |
+| function_tt, dBm | at least -28 | -25.70 | | | whole |
+| function, dBm | at least -28 | -25.70 | -27.63 | -22.07 | whole |
+| startup from kick 1 / -1, ns | at most 50 | 15.69 / 15.51 | 16.73 / 16.78 | 13.74 / 13.69 | startup, both bands and noise alone |
 | code_overlap | at least 0 MHz | not built (model) | | | |
 | model_agreement | at most 3 dB | not built (model) | | | |
 | phase_noise (stretch) | at most -88 dBc/Hz | not built (model) | | | |
@@ -53,17 +53,23 @@ The project adds three rows of its own, which are held like the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| swing_vtune, % | at most 12 | 9.34 | 11.45 | 4.72 | whole, both vtune limits after each search |
+| swing_vtune, % | at most 12 | 7.50 | 8.59 | 8.71 | whole, both vtune limits after each search |
 | first_decision, ns | at least 50 | 53.90 | 58.05 | 53.82 | whole |
 | tail_settle, % | within 1 | -0.40 | -0.80 | -0.31 | tail_step |
+
+The drawn core is judged in its own configuration, `signoff/hq_core.toml`, on its extracted netlist (capacitance only). In the same CI run it ended SIGNOFF PASS, with zero DRC errors and an LVS match. Its one row is given below.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| tuning_high, extracted, GHz | at least 27.0 | 27.593 | 27.243 | 27.913 | hq_core tuning |
 
 The whole bench runs the circuit from a supply ramp with the engine in d_cosim. The engine holds the first trial code for 9 cycles after its synchronised reset, searches band 0, bank 0 with vtune at mid-range at three cycles a bit, and searches again after the change to band 1, bank 1. The calibrated codes and the fundamental at mid-range vtune are listed below.
 
 | Corner | Band 0 code | Band 0 fundamental, GHz | Band 1 code | Band 1 fundamental, GHz |
 |---|---|---|---|---|
-| tt | 8 | 23.614 | 21 | 26.623 |
-| ss_cold | 9 | 23.655 | 30 | 26.480 |
-| ff_hot | 9 | 23.464 | 31 (railed) | 26.524 |
+| tt | 8 | 24.625 | 16 | 27.792 |
+| ss_cold | 8 | 24.425 | 20 | 27.400 |
+| ff_hot | 7 | 24.597 | 15 | 27.756 |
 
 The fourth bench starts both tanks in quadrature, checks the lock before the first decision, searches the tail code on the comparator's decisions at the engine's timing, and then retunes vtune at the calibrated code to within 0.2 % of the output frequency. The swing target is 1.30 V differential peak, defined once in `benches/include/target.inc`. The self-biased coupling network sits in the fourth-harmonic null at the plan's 0.90 V.
 

@@ -19,3 +19,21 @@ The run took 42.6 minutes of wall time and 267 CPU-minutes, with 41.4 minutes in
 Alone at tt, with `signoff sim signoff/hasquad.toml whole --corner tt`, the whole bench took 25.0 CPU-minutes on the 200.5 ns schedule that preceded the present one, inside its budget of 45. `make sim` runs that job.
 
 The settings behind these times are in the note on the whole bench's time-out: `reltol=1e-3` with a 1 ps step in every bench, `xtrtol=7` in the deck with the engine, and the engine's 9-cycle hold and three cycles a bit.
+
+## CI run on 49f2c9a
+
+The CI run of 2026-12-20 on a fresh clone of commit 49f2c9a (`.ci/run` with an empty HOME, 8 cores) took 58.6 minutes of wall time and 355 CPU-minutes, and ended with a failure (see below). For its first 9 minutes a whole job of a design run outside CI was still running on the same machine. The job times, read the same way, are given below.
+
+| Bench | Jobs in CI | Minutes a job |
+|---|---|---|
+| tuning | 3 | 1.1 to 1.3 |
+| fourth | 15 | 0.5 (the stopped ff_hot 96 GHz job) to 13.8 |
+| mismatch | 10 (tt) | 0.6 to 0.8 |
+| startup | 6 | 17.3 to 20.0 |
+| whole | 3 | 40.2 to 45.4 |
+| tail_step | 3 | 0.4 to 0.6 |
+| engine | 1 | under 0.1 |
+| flow | 1 | 2.7 |
+| hq_core tuning, extracted | 3 | 1.7 to 1.8 |
+
+The start-up bench now runs three starts a job (band 1, band 0 and noise alone), so its jobs take about three times as long as before. The whole jobs ran 40 to 45 minutes against 25 to 32 before, with the machine full for the whole run. The run took 58.6 minutes, under 60, but the fourth job at ff_hot and 96 GHz stopped after half a minute, and a run in which that job completes may take longer.
