@@ -21,7 +21,7 @@ The Q oscillator is drawn as one half cell on the right, and the I oscillator is
 
 Each tank bus ends in a drop to the coupling column, at 5 um from the axis for the positive ends and 10 um for the negative ends. A coupling device reaches one drop on each side with its drain and gate bars, and the two runs from one tank end are the same length. XK1 and XK3 join the two positive and the two negative ends, and XK2 and XK4 cross between them. The source taps s1 to s4 are labelled on the source bars.
 
-Each varactor gate reaches the bottom plate of its coupling MIM through a Metal5 tab of under 3 um. The MIM lies across the bus, so its top plate is part of the bus and the tank end needs no lead. The gate resistor starts at the outer edge of the bottom plate and runs away from the core, under the sense feeds and the vdd line, to a vbv line on Metal3. The upper and lower vbv lines are joined once, on Metal4 along the axis between the drops. The link leaves the axis above the output network and passes it on the Q side, between the cmb and shunt MIMs. The upper divider resistor hangs from the vdd line beside the link. The lower divider resistor and the reservoir Cvb sit below the output network, and take vss from the bottom plate of the shunt trap MIM. The divider resistors are drawn as strands in series, which LVS merges into one device.
+Each varactor gate reaches the bottom plate of its coupling MIM through a Metal5 tab of under 3 um. The MIM lies across the bus, so its top plate is part of the bus and the tank end needs no wire of its own. The gate resistor starts at the outer edge of the bottom plate and runs away from the core, under the sense feeds and the vdd line, to a vbv line on Metal3. The upper and lower vbv lines are joined once, on Metal4 along the axis between the drops. The link leaves the axis above the output network and passes it on the Q side, between the cmb and shunt MIMs. The upper divider resistor hangs from the vdd line beside the link. The lower divider resistor and the reservoir Cvb sit below the output network, and take vss from the bottom plate of the shunt trap MIM. The divider resistors are drawn as strands in series, which LVS merges into one device.
 
 The sizes of the varactors and of their gate bias are kept in one table at the head of the script. The banks, the pairs and the band switch move outward with the width of Cv, and the vbv lines move outward with the length of Rv and Cvb.
 
@@ -58,7 +58,7 @@ The first DRC run failed six rules.
 
 - Cnt.g (32). The poly bar that joins the gates ended at the outer gate edges, so the outer contacts overhung it by 15 nm. The bar now extends 0.14 um past the outer gates.
 - M1.b (18). Via stack pads 0.5 um tall on the 0.4 um terminal bars left 50 nm notches beside the next finger. Metal1 pads are now 0.4 um tall.
-- TM1.b (29). TopMetal1 leads narrower than the top plates of the bank MIMs left notches of under 1.64 um against the bus. The PCell insets TopMetal1 by an amount that changes with the size, so the script reads the plate width from the PCell and draws each lead at that width.
+- TM1.b (29). TopMetal1 connections narrower than the top plates of the bank MIMs left notches of under 1.64 um against the bus. The PCell insets TopMetal1 by an amount that changes with the size, so the script reads the plate width from the PCell and draws each connection at that width.
 - EXTB.b and Sal.b (2 each). Two base resistors were 0.3 um apart. Their pitch is now 1.4 um.
 - LU.b (4). The coupling devices were more than 20 um from a substrate tie. A tie now sits in the middle of the coupling column.
 
