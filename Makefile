@@ -35,11 +35,22 @@ sim: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is
+# printed whole when both have ended.
 signoff: build
-	@status=0; \
+	@mkdir -p build/ci; \
 	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/ci/$$name.log 2>&1; \
+	      echo $$? > build/ci/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "==== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    cat build/ci/$$name.log; \
+	    test "$$(cat build/ci/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	echo "==== signoff/pending"; \
 	cat signoff/pending; \

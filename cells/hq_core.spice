@@ -16,7 +16,10 @@
 * input capacitance divides the end swing by about 0.23, which with the
 * collector taps at 0.61 keeps the base-collector forward bias near 0.5 V at
 * 1.3 V differential peak. A divider near 0.2 lets the coupling network pull
-* the cores out of quadrature, so Cc is not made smaller.
+* the cores out of quadrature, so Cc is not made smaller. 4 um, not 3.3 um,
+* because the drawn base lines and sense feeds add about 27 fF on each base:
+* at 3.3 um the drawn core swung 0.99 V in band 1 at code 15 where the
+* schematic swung 1.27 V.
 * The short base returns keep the base current drop small, so the emitters
 * stay above the 0.10 V that the tail DAC needs at ss_cold.
 XQip1   icp  bip  tail_i  vss  npn13G2  Nx=1
@@ -31,8 +34,8 @@ XQin3   icn  bin  tail_i  vss  npn13G2  Nx=1
 XQin4   icn  bin  tail_i  vss  npn13G2  Nx=1
 XQin5   icn  bin  tail_i  vss  npn13G2  Nx=1
 XQin6   icn  bin  tail_i  vss  npn13G2  Nx=1
-XCcip   in   bip  cap_cmim  w=3.3u   l=3.3u
-XCcin   ip   bin  cap_cmim  w=3.3u   l=3.3u
+XCcip   in   bip  cap_cmim  w=4u     l=4u
+XCcin   ip   bin  cap_cmim  w=4u     l=4u
 XRbip   vdd  bip  vss  rppd  w=0.5u  l=3u
 XRbin   vdd  bin  vss  rppd  w=0.5u  l=3u
 
@@ -48,8 +51,8 @@ XQqn3   qcn  bqn  tail_q  vss  npn13G2  Nx=1
 XQqn4   qcn  bqn  tail_q  vss  npn13G2  Nx=1
 XQqn5   qcn  bqn  tail_q  vss  npn13G2  Nx=1
 XQqn6   qcn  bqn  tail_q  vss  npn13G2  Nx=1
-XCcqp   qn   bqp  cap_cmim  w=3.3u   l=3.3u
-XCcqn   qp   bqn  cap_cmim  w=3.3u   l=3.3u
+XCcqp   qn   bqp  cap_cmim  w=4u     l=4u
+XCcqn   qp   bqn  cap_cmim  w=4u     l=4u
 XRbqp   vdd  bqp  vss  rppd  w=0.5u  l=3u
 XRbqn   vdd  bqn  vss  rppd  w=0.5u  l=3u
 
@@ -190,23 +193,5 @@ XK4     qn   ip   s4   vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8  as=7.28p  ad=6.0
 XCout    cmb    trap  cap_cmim  w=14u    l=14u
 XCtrap   trap   out   cap_cmim  w=8.5u   l=8.5u
 XCshunt  shunt  vss   cap_cmim  w=8.5u   l=8.5u
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* End loads include the coupling gate and drain runs
-XWip    ip   vss  cparasitic  c=20f
-XWin    in   vss  cparasitic  c=20f
-XWqp    qp   vss  cparasitic  c=20f
-XWqn    qn   vss  cparasitic  c=20f
-XWicp   icp  vss  cparasitic  c=8f
-XWicn   icn  vss  cparasitic  c=8f
-XWqcp   qcp  vss  cparasitic  c=8f
-XWqcn   qcn  vss  cparasitic  c=8f
-XWs1    s1   vss  cparasitic  c=4f
-XWs2    s2   vss  cparasitic  c=4f
-XWs3    s3   vss  cparasitic  c=4f
-XWs4    s4   vss  cparasitic  c=4f
-XWcmb   cmb  vss  cparasitic  c=10f
 
 .ends hq_core

@@ -344,10 +344,11 @@ for net, x_line in RIGHT.items():
 
 # coupling capacitors and base resistors
 BASE_TOP = 19.8
+CC = 4.0                                   # Cc side, as in cells/hq_core.spice
 for sign, net, x_line in ((1, "bn", LEFT["bn"]), (-1, "bp", LEFT["bp"])):
-    cap, span = cmim(half, NPN_X + 2, CAP_EDGE - 3.3 if sign > 0 else -CAP_EDGE, 3.3)
+    cap, span = cmim(half, NPN_X + 2, CAP_EDGE - CC if sign > 0 else -CAP_EDGE, CC)
     top(half, span, sign * (CAP_EDGE - 1), sign * BUS)
-    tab_y = sign * (CAP_EDGE - 1.65)
+    tab_y = sign * (CAP_EDGE - CC / 2)
     plate(half, x_line - 0.25, tab_y - 0.5, NPN_X + 1.4, tab_y + 0.5)
     stack(half, x_line, tab_y, "Metal4", "Metal5")
 for x_line in LEFT.values():
@@ -434,10 +435,10 @@ core.insert(pya.CellInstArray(half.cell_index(), pya.Trans(pya.Trans.M90, 0, 0))
 # drop at x = +-5 um and the negative ends at +-10 um, so the two runs from
 # one tank end are the same length.
 COUPLING = [  # name  origin  drain    gate     source
-    ("XK1", 10.8,  -DROP_P, +DROP_P, "s1"),
+    ("XK1", 13.2,  -DROP_P, +DROP_P, "s1"),
     ("XK4", 4.0,   +DROP_N, -DROP_P, "s4"),
     ("XK2", -8.6,  +DROP_P, -DROP_N, "s2"),
-    ("XK3", -15.8, -DROP_N, +DROP_N, "s3"),
+    ("XK3", -18.15, -DROP_N, +DROP_N, "s3"),
 ]
 for name, origin, drain_x, gate_x, source in COUPLING:
     k = mos(core, -2.19, origin, 32, 0.13, 8)
@@ -477,6 +478,28 @@ for x_tank, sign, y_feed, x_base, y_base in SENSE:
     for x_end in (x_tank, x_base):
         stack(core, x_end, y_feed, "Metal4", "Metal5")
     hwire(core, "Metal5", x_tank, x_base, y_feed, 0.4)
+
+# A grounded Metal5 line between the two feeds of each pair, where they run
+# side by side across the axis. Unshielded, the bases of the two cores took
+# 0.58 fF (top) and 1.05 fF (bottom) from each other, which put about 0.8
+# degree of I/Q error on the drawn core. The top shields take vdd, the bottom
+# ones vss from the shunt trap's ground line.
+# A second grounded line runs below both feeds across the core, between them
+# and the bottom plates of the varactor MIMs Cv. Without it each feed took
+# 0.22 to 0.34 fF from the gate node of the half that it crosses, which for
+# the I bases opposes the drive through Cc and for the Q bases adds to it.
+SHIELD_Y = 25.75
+GATE_SHIELD_Y = 23.6
+GATE_SHIELD_X = 75.0
+hwire(core, "Metal5", -DROP_P - 0.5, DROP_P + 0.5, SHIELD_Y, 0.3)
+hwire(core, "Metal5", -GATE_SHIELD_X, GATE_SHIELD_X, GATE_SHIELD_Y, 0.4)
+for y in (GATE_SHIELD_Y, SHIELD_Y, FEED_VDD):
+    stack(core, -2.8, y, "Metal4", "Metal5")
+vwire(core, "Metal4", -2.8, GATE_SHIELD_Y, FEED_VDD, 0.3)
+hwire(core, "Metal5", -DROP_N - 0.5, DROP_N + 0.5, -SHIELD_Y, 0.3)
+hwire(core, "Metal5", -GATE_SHIELD_X, GATE_SHIELD_X, -GATE_SHIELD_Y, 0.4)
+for y in (SHIELD_Y, GATE_SHIELD_Y):
+    stack(core, 3.8, -y, "Metal4", "Metal5")
 
 # bip lands beside the bias resistor, whose top pad takes the vdd line
 hwire(core, "Metal3", -LEFT["bp"], -LEFT["bp"] + 1.2, BASE_TOP - 0.28)

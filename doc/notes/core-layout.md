@@ -1,6 +1,6 @@
 # Core layout
 
-The oscillator core hq_core is drawn by a KLayout script from the kit's PCells (sg13_lv_nmos, cap_cmim, rppd, ptap1) and the npn13G2 cell of the kit's primitive library. It is wired with rectangles and via stacks that the script computes from the placement. Every instance of the schematic is drawn at its schematic size. The cparasitic wire loads are not drawn, because extraction now supplies that capacitance. `make layout` writes the GDS and the netlist that it is matched against, which is the schematic without those loads.
+The oscillator core hq_core is drawn by a KLayout script from the kit's PCells (sg13_lv_nmos, cap_cmim, rppd, ptap1) and the npn13G2 cell of the kit's primitive library. It is wired with rectangles and via stacks that the script computes from the placement. Every instance of the schematic is drawn at its schematic size. The schematic no longer holds cparasitic wire loads, because extraction supplies that capacitance. `make layout` writes the GDS, runs `signoff extract` on it and writes the netlist that every bench simulates, which is that extraction with its MOS fingers merged (section 4.6).
 
 ## 1. Floorplan
 
@@ -35,7 +35,7 @@ Each side of a cross-coupled pair is six Nx=1 instances. They are placed in two 
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/hq_core.toml -j 3` on the working tree of this change (on commit 71e6c6d), with the tuning bench on the extracted layout (capacitance only). The varactor section of the schematic has 10 um varactors in two fingers, Cv of 16 um by 16 um, Rv of 40 um, Rvt of 46 um, Rvb of 146 um and Cvb of 20 um by 20 um, all rppd 0.5 um wide. The run ended SIGNOFF PASS.
+The figures below come from `signoff run signoff/hq_core.toml` on the working tree of this change (on commit 201acbc), with the tuning bench on the extracted layout (capacitance only, fingers merged as in section 4.6). The varactor section of the schematic has 10 um varactors in two fingers, Cv of 16 um by 16 um, Rv of 40 um, Rvt of 46 um, Rvb of 146 um and Cvb of 20 um by 20 um, all rppd 0.5 um wide. The run ended SIGNOFF PASS.
 
 | Figure | Value |
 |---|---|
@@ -43,8 +43,10 @@ The figures below come from `signoff run signoff/hq_core.toml -j 3` on the worki
 | LVS | matched |
 | Area | 60,522 um² |
 | Wiring capacitance (wiring_fF) | 915 fF |
-| tuning_high at tt, ss_cold, ff_hot | 27.59, 27.24, 27.91 GHz (limit 27 GHz) |
-| f_low of the same runs (band 0, bank 7, vtune 0.15 V) | 19.55, 19.26, 19.85 GHz |
+| tuning_high at tt, ss_cold, ff_hot | 29.45, 29.10, 29.77 GHz (limit 27 GHz) |
+| f_low of the same runs (band 0, bank 7, vtune 0.15 V) | 20.30, 20.00, 20.62 GHz |
+
+The same layout simulated with each MOS finger as a device of its own, as Magic writes it, gave tuning_high of 27.59, 27.24 and 27.91 GHz and f_low of 19.55, 19.26 and 19.85 GHz (`signoff run signoff/hq_core.toml -j 3` on commit 71e6c6d's working tree). Sections 4.3 and 4.5 were measured on netlists of that kind.
 
 The extracted tank ends carry about 23 to 25 fF of wiring, the collectors about 10 fF and the bases 26 to 28 fF (figures read on the layout with 20 um Cv, section 4.5, whose floorplan is the same). The schematic budgets 20 fF and 8 fF for the first two and nothing for the bases. Each varactor gate node carries about 11 fF, most of it the bottom plate of Cv to the substrate. vbv carries 0.4 fF to cmb and 0.2 fF to each positive tank end.
 
@@ -64,7 +66,7 @@ The first DRC run failed six rules.
 
 ### 4.2 LVS
 
-The first LVS run did not compare, because the schematic holds the ideal cparasitic wire loads, which signoff refuses. The layout is now matched against the schematic without them. LVS then matched at the first comparison.
+The first LVS run did not compare, because the schematic held the ideal cparasitic wire loads, which signoff refuses. The layout was then matched against the schematic without them, and LVS matched at the first comparison. The schematic has since lost those loads.
 
 ### 4.3 Tuning
 
@@ -85,3 +87,45 @@ The varactor stress fix was first sized on the schematic with 15 um varactors in
 Cause. Each gate node carries 10.8 to 11.8 fF of wiring that the schematic does not have, most of it the bottom plate of Cv. Cv is several times the varactor capacitance, so most of that capacitance appears across the tank in series with Cv. A scratch copy of the ss_cold deck with all capacitance of the four gate nodes removed (44.7 fF in all) gave 27.12 GHz, against 26.50 GHz with it, so layout alone could not recover the range. The same experiment at the sizes of section 3 gave 27.68 GHz against 27.24 GHz.
 
 Fix. The schematic went back to the first sizing, 10 um varactors with Cv of 16 um by 16 um (sizing attempt 2 of the stress note), which the layout passes with the figures of section 3. The bottom plate of Cv is part of the device, and placing the MIM the other way round would put its plate capacitance on the tank end instead, where it counts in full.
+
+### 4.6 Extracted fingers
+
+The extracted core first went into every bench of `signoff/hasquad.toml` as Magic writes it. The fourth bench then found no band and bank for 24 GHz at tt, and the start-up bench ran past its 30 minutes.
+
+Cause. Magic writes each finger of a multi-finger MOS as a device of its own, so the core had 224 sg13_lv_nmos instances where the schematic and the PCells have 20 multi-finger devices. The kit's PSP model does not give a single-finger device 1/n of an n-finger one. In an AC run at tt and 24 GHz, one 32 um coupling device of eight fingers had 15.0 fF on its drain (gate at 1.2 V, drain at 1.2 V, source at 1.0 V) and 18.3 fF on its gate (gate at 0 V). Eight 4 um devices of one finger each, with the same summed drain and source areas and perimeters, had 20.6 fF and 29.4 fF. In a 2 ns run of band 0, bank 0, vtune 0.60 V and code 16 at tt, the core as Magic writes it oscillated at 22.42 GHz, and with every group merged at 23.86 GHz. Leaving one group split at a time lowered that by 0.90 GHz for the coupling devices, 0.29 GHz for the bank switches, 0.26 GHz for the band switches and 0.09 GHz for the varactors. The split netlist also cost 15.3 ms a time point against 9.6 ms merged, in runs of that deck side by side with the same load.
+
+Fix. `make layout` runs `signoff extract` and then `layout/fingers.py`, which writes each group of fingers with the same gate, bulk, width, length and pair of channel nets as one device with ng fingers, the way the schematic and the PCell write it. Drain and source areas and perimeters are summed on the net of each finger's terminal. Capacitors, resistors and bipolars are copied unchanged, so the merged netlist holds all of Magic's wiring capacitance. Both configurations name it as the core's `extracted` netlist, which signoff matches against the schematic. With it, tuning_high and f_low are those of section 3, within 0.4 % of the schematic with its former wire loads, whose tuning_high was 29.30 GHz and f_low 20.36 GHz at tt (CI run of 2026-12-20 on 49f2c9a).
+
+Sections 4.3 and 4.5 were measured on split netlists. Their comparisons between layouts hold, but part of the loss that they put down to wiring came from the split fingers.
+
+### 4.7 I/Q balance
+
+With the fingers merged, the fourth bench on the drawn core stopped at its lock check at tt and 96 GHz (I/Q error 3.39 deg, Q over I 1.049), and at ff_hot it measured an iq_phase of 3.25 deg, against 0.014 deg or less on the schematic. The schematic is symmetric under the quarter turn of the ring (ip to qp to in to qn), and the drawn core was not.
+
+The runs below hold band 0, bank 0, vtune 0.65 V and code 10 at tt for 5 ns after the bench's quadrature kicks, and read the I/Q error and Q over I over the last 20 periods. They are scratch runs of the core from the fourth bench's run folder, with the core's netlist swapped. "Symmetrised" replaces every wiring capacitor that touches the named nets by the mean over the four quarter turns of the ring, which keeps the total.
+
+| Netlist | I/Q error, deg | Q over I |
+|---|---|---|
+| First layout, fingers merged | 4.56 | 1.087 |
+| Same, 1.5 fF added between ip and in | 0.01 | 1.026 |
+| XK1 moved 2.4 um up, XK3 2.4 um down | 2.69 | 1.063 |
+| Same, every capacitor symmetrised | 0.01 | 1.000 |
+| Same, capacitors on the bases symmetrised | 0.35 | 1.003 |
+| Same, capacitors on the tank ends symmetrised | 2.07 | 1.052 |
+| Shield between the two sense feeds of each pair | 1.91 | 1.052 |
+| Shield also between the feeds and the Cv plates (drawn) | 0.31 | 0.997 |
+
+Cause. Three asymmetries of the wiring, none of them in the mirrored halves:
+- In the coupling column the gate bar of XK1 (qp) ran 0.43 um from the drain bar of XK4 (qn) for 7 um, which gave qp to qn 1.56 fF against 0.88 fF for ip to in. The two bars of in, on XK2 and XK3, faced each other, so in had 0.5 fF less to ground than qn.
+- The sense feeds of each pair run side by side across the axis on Metal5: bip with bqn above the core, bqp with bin below. That gave 0.58 fF and 1.05 fF between the bases of the two cores.
+- Each feed passes 2.7 to 4.4 um from the Metal5 bottom plate of the Cv of the half that it crosses, so the I bases took 0.22 fF from their own core's near gate, against the drive through Cc, and the Q bases 0.34 fF from the far gate, with it.
+
+Fix. XK1 moved 2.4 um up and XK3 2.35 um down, so that XK3's gate bar meets the qn sense feed's via stack. A grounded Metal5 line runs between the two feeds of each pair, and a second one below both feeds across the core, between them and the Cv plates (vdd above the core, vss below). DRC and LVS pass, and the error is 0.31 deg in the same run.
+
+### 4.8 Base drive of the drawn core
+
+With the I/Q balance of section 4.7, the fourth bench at tt and 108 GHz calibrated code 31, the top of the DAC, and measured 64.2 mW against the 46 mW limit, where the schematic had needed code 15 and 35.2 mW (fourth job of the CI run of 2026-12-20 on 201acbc, which was not finished; its fourth figures equal those of the run on 49f2c9a). In the same scratch run as section 4.7, at band 1, bank 1, vtune 0.39 V and code 15 for 6 ns, the drawn core swung 0.99 V differential peak and the schematic 1.27 V. The tuning bench at tt and code 20 gave swing_low and swing_high of 1.46 and 1.40 V on the drawn core, against 1.61 and 1.53 V on the schematic in that CI run.
+
+Cause. The drawn base lines, sense feeds and shields put about 27 fF on each base, which the schematic did not budget. Cc of 3.3 um by 3.3 um then divides the end swing by about 0.18 instead of 0.23, so the pair is driven less hard and the swing falls short of the target at any code in band 1.
+
+Fix. Cc is now 4 um by 4 um in the schematic and in the layout (CC in the script). In the same run the drawn core swung 1.29 V with 4.2 um and 1.21 V with 3.8 um; with 4 um it swung 1.26 V at 26.79 GHz, and in band 0 the I/Q error was 0.47 deg with Q over I of 1.002. DRC and LVS pass. The larger Cc lowers the tank frequency by about 1 %.

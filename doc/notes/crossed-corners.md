@@ -175,3 +175,16 @@ The start-up deck (kick 1, 52 ns, band 1 at the 108 GHz setting and band 0 at th
 | (d) ss_bcs | 14.28 | 14.07 | 0.004 / -0.003 |
 
 What failed, in short: the comparator's 0.70 V common mode at the three 1.08 V crossings (not a common mode that the detector gives), p4 at (a) on the first core (fixed by the base resistors), the schematic's low end at (b) and (d) (met on the extracted core), and band 1 at the top of vtune at (a) on the extracted core at code 20, which is open.
+
+## Third pass on the drawn core
+
+The second pass read the drawn core from a netlist in which Magic wrote each MOS finger as a device of its own. The kit's PSP model gives such a netlist more capacitance than the drawn multi-finger devices carry (note on the core layout, section 4.6), so its extracted figures above were low, and its conclusion that the low-end misses were the schematic's alone does not stand. The benches of `signoff/hasquad.toml` now simulate the drawn core with its fingers merged, after the I/Q balance and the larger Cc of that note (sections 4.7 and 4.8). The tuning deck of that configuration was rerun at the four crossings with the same headers, on the working tree after those changes (on commit 201acbc).
+
+| Crossing | tuning_low, GHz | tuning_high, GHz | Band 0 bottom swing, V | Band 1 top swing, V |
+|---|---|---|---|---|
+| (a) ss_hot_low | 19.685 | 28.234 | 1.375 | 1.293 |
+| (b) ff_cold_low | 20.801 | 29.482 | 1.635 | 1.548 |
+| (c) ff_wcs | 19.328 | 28.200 | 1.573 | 1.487 |
+| (d) ss_bcs | 20.963 | 29.585 | 1.617 | 1.551 |
+
+Both rows are met at the four crossings. The low end keeps 0.04 GHz at (d), which is the smallest margin of any crossing; before the larger Cc it missed there by 0.175 GHz and at (b) by 0.003 GHz (the same deck on the core of section 4.7). At (a) band 1 now swings 1.29 V at the top of vtune at the deck's fixed code 20.
