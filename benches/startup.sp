@@ -33,13 +33,17 @@ Ikick_q   0  xdut.qp  PULSE(0 {kick_amp} {kick_at + quarter + kick * quarter} 5p
 * band 0 in bank 6, the banks of the fourth bench at 108 and 84 GHz, with
 * vtune near mid-range. The start from noise alone runs in band 1 for
 * kick = 1 and in band 0 for kick = -1, so the two jobs of a corner cover
-* both bands. 52 ns lets a lock up to the 50 ns limit show that it holds.
+* both bands. Each start runs 36 ns, so a lock up to about 34 ns shows that
+* it holds. A start that locks later fails the bench, although the limit is
+* 50 ns. The slowest lock measured so far is 19.3 ns (note on crossed
+* corners), and the shorter record keeps CI under its hour (note on the run
+* budget).
 .control
 * reset drops the save list, so each run names its vectors again
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb)
 
 * band 1, bank 1
-tran 1p 52n
+tran 1p 36n
 write startup_band1.raw
 
 * band 0, bank 6
@@ -50,7 +54,7 @@ alterparam bank0 = 0
 alterparam vtune_v = 0.66
 reset
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb)
-tran 1p 52n
+tran 1p 36n
 write startup_band0.raw
 
 * noise alone
@@ -64,7 +68,7 @@ if kick_sense > 0
 end
 reset
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb)
-tran 1p 52n
+tran 1p 36n
 write startup_noise.raw
 .endc
 

@@ -99,11 +99,13 @@ for none, and the test or run that covers it.
        so 20 fF of layout load per end could pull band 1 below 27 GHz
        unseen.
      - loses tuning at layout
-     - The core is drawn, and its configuration of kind analog runs
-       ``tuning`` on the extracted core. The benches of the quadrature
-       source still simulate the schematic core, which stands in the
-       pending list.
-     - ``hq_core`` tuning_high on the extracted core, pending list
+     - The core is drawn, and every bench of both configurations
+       simulates its extraction (capacitance only, with Magic's single
+       fingers merged back into the drawn multi-finger devices). The drawn
+       core first showed 4.6 degrees of I/Q error and a weaker base drive;
+       the layout was balanced and Cc enlarged (note on the core layout,
+       sections 4.6 to 4.8).
+     - ``hq_core`` tuning_high, every row of ``hasquad`` on the drawn core
    * - S2
      - A search at one end of the tuning range, followed by a move of
        ``vtune`` to the other end, changes the tank loss and moves the swing
