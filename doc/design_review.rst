@@ -200,5 +200,9 @@ for none, and the test or run that covers it.
        corner. The first circuit railed band 1 at code 31 at ff_hot, with
        its swing peaking near 1.27 V below the trip. With the base resistors
        of DR13 band 1 needs less current, and the fourth bench calibrates
-       the 108 GHz point at ff_hot to code 18.
+       the 108 GHz point at ff_hot to code 18. On the drawn core (CI run on
+       ba8be42) the whole circuit's swing errors are 5.1, 0.5 and 2.8 % at
+       tt, ss_cold and ff_hot, but the fourth bench at 96 GHz ends 9.6 to
+       11.5 % under the target, one code under the trip, and p4 is 0.2 dB
+       short at ss_cold; the offset has not been refitted on the drawn core.
      - ``whole`` swing rows at three corners

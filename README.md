@@ -25,21 +25,21 @@ hasquad is a two-band quadrature LC source on IHP SG13G2 for a rotational-spectr
 
 ## Results
 
-The table below gives every row of the specification with its figures at the three corners, all on the schematic, with the IP's own tails, bias, detector and comparator in every bench. tt is 1.2 V and 27 C, ss_cold is 1.08 V and -20 C with wcs passives and bipolars, and ff_hot is 1.32 V and 85 C with bcs. Every figure comes from the CI run of 2026-12-20 on a fresh clone of commit 49f2c9a (`.ci/run`, which calls `make check`), and every row or item not met is listed in `signoff/pending` with its figure. In that run the fourth bench stopped at ff_hot and 96 GHz, where ngspice gave up with a time step too small in its first tuning run, so p4 and iq_phase have no figure there and stand in the pending list.
+The table below gives every row of the specification with its figures at the three corners. Every bench simulates the drawn core: hq_core as signoff extracts it from the layout (Magic, capacitance only), with its MOS fingers merged back into the drawn multi-finger devices by `layout/fingers.py`. The IP's tails, bias, detector and comparator are simulated from their schematics. tt is 1.2 V and 27 C, ss_cold is 1.08 V and -20 C with wcs passives and bipolars, and ff_hot is 1.32 V and 85 C with bcs. Every figure comes from the CI run of 2026-12-20 on a fresh clone of commit ba8be42 (`.ci/run`, which calls `make check`), and every row or item not met is listed in `signoff/pending` with its figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| tuning_low, GHz | at most 21.0 | 20.360 | 20.111 | 20.648 | tuning |
-| tuning_high, GHz | at least 27.0 | 29.303 | 28.992 | 29.567 | tuning |
-| p4 at 84 / 96 / 108 GHz, dBm | at least -28 | -23.02 / -23.55 / -23.66 | -24.04 / -25.54 / -24.47 | -23.43 / **no figure** / -21.24 | fourth |
-| iq_phase at 84 / 96 / 108 GHz, deg | at most 3 | 0.003 / 0.005 / 0.007 | 0.003 / 0.005 / 0.014 | 0.003 / **no figure** / 0.001 | fourth |
-| vce at 1.32 V, 84 / 108 GHz, V | at most 1.5 | 1.209 / 1.190 | 1.281 / 1.235 | 1.162 / 1.155 | fourth |
-| power at 84 / 96 / 108 GHz, mW | at most 46 (tt) | 25.02 / 20.77 / 35.17 | | | fourth |
-| spurs, dB | at least 15 | 34.30 worst, 10 of 10 samples met | | | mismatch, 10 fixed seeds at tt |
-| swing, % | at most 12 | 4.17 | 4.11 | 2.06 | whole |
-| function_tt, dBm | at least -28 | -25.70 | | | whole |
-| function, dBm | at least -28 | -25.70 | -27.63 | -22.07 | whole |
-| startup from kick 1 / -1, ns | at most 50 | 15.69 / 15.51 | 16.73 / 16.78 | 13.74 / 13.69 | startup, both bands and noise alone |
+| tuning_low, GHz | at most 21.0 | 20.053 | 19.859 | 20.332 | tuning |
+| tuning_high, GHz | at least 27.0 | 28.817 | 28.578 | 29.015 | tuning |
+| p4 at 84 / 96 / 108 GHz, dBm | at least -28 | -23.37 / -26.90 / -20.27 | -25.66 / **-28.20** / -21.76 | -24.03 / -24.39 / -20.02 | fourth |
+| iq_phase at 84 / 96 / 108 GHz, deg | at most 3 | 0.430 / 1.114 / 0.648 | 0.660 / 1.490 / 0.859 | 0.347 / 0.635 / 0.452 | fourth |
+| vce at 1.32 V, 84 / 108 GHz, V | at most 1.5 | 1.236 / 1.192 | 1.254 / 1.251 | 1.168 / 1.140 | fourth |
+| power at 84 / 96 / 108 GHz, mW | at most 46 (tt) | 24.85 / 16.26 / 37.03 | | | fourth |
+| spurs, dB | at least 15 | 32.61 worst, 10 of 10 samples met | | | mismatch, 10 fixed seeds at tt |
+| swing, % | at most 12 | 5.12 | 0.53 | 2.81 | whole |
+| function_tt, dBm | at least -28 | -23.64 | | | whole |
+| function, dBm | at least -28 | -23.64 | -22.63 | -21.67 | whole |
+| startup from kick 1 / -1, ns | at most 50 | 13.48 / 13.52 | 15.49 / 15.49 | 11.46 / 11.46 | startup, both bands and noise alone |
 | code_overlap | at least 0 MHz | not built (model) | | | |
 | model_agreement | at most 3 dB | not built (model) | | | |
 | phase_noise (stretch) | at most -88 dBc/Hz | not built (model) | | | |
@@ -49,29 +49,33 @@ The table below gives every row of the specification with its figures at the thr
 | flow_setup, ns | at least 0 | 0.514 | | | slow and fast Liberty, 5 % derate |
 | flow_hold, ns | at least 0 | 0.114 | | | slow and fast Liberty, 5 % derate |
 
+p4 misses its limit at ss_cold and 96 GHz by 0.2 dB. There the search ends at code 7 with 1.166 V of swing, one code under the detector's trip, where the schematic had calibrated code 9 with 1.296 V; the row stands in `signoff/pending`. At 96 GHz band 0 needs only codes 6 to 7, and at ss_cold the search read 1.289 V at code 8 and 1.209 V at code 7, a step of about 7 % in swing.
+
 The project adds three rows of its own, which are held like the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| swing_vtune, % | at most 12 | 7.50 | 8.59 | 8.71 | whole, both vtune limits after each search |
+| swing_vtune, % | at most 12 | 7.80 | 9.45 | 6.96 | whole, both vtune limits after each search |
 | first_decision, ns | at least 50 | 53.90 | 58.05 | 53.82 | whole |
 | tail_settle, % | within 1 | -0.40 | -0.80 | -0.31 | tail_step |
 
-The drawn core is judged in its own configuration, `signoff/hq_core.toml`, on its extracted netlist (capacitance only). In the same CI run it ended SIGNOFF PASS, with zero DRC errors and an LVS match. Its one row is given below.
+The drawn core is also judged in its own configuration, `signoff/hq_core.toml`, on the same merged extraction. In the same CI run it ended SIGNOFF PASS, with zero DRC errors and an LVS match. Its one row is given below.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| tuning_high, extracted, GHz | at least 27.0 | 27.593 | 27.243 | 27.913 | hq_core tuning |
+| tuning_high, drawn core, GHz | at least 27.0 | 28.817 | 28.578 | 29.015 | hq_core tuning |
 
 The whole bench runs the circuit from a supply ramp with the engine in d_cosim. The engine holds the first trial code for 9 cycles after its synchronised reset, searches band 0, bank 0 with vtune at mid-range at three cycles a bit, and searches again after the change to band 1, bank 1. The calibrated codes and the fundamental at mid-range vtune are listed below.
 
 | Corner | Band 0 code | Band 0 fundamental, GHz | Band 1 code | Band 1 fundamental, GHz |
 |---|---|---|---|---|
-| tt | 8 | 24.625 | 16 | 27.792 |
-| ss_cold | 8 | 24.425 | 20 | 27.400 |
-| ff_hot | 7 | 24.597 | 15 | 27.756 |
+| tt | 7 | 23.839 | 15 | 27.401 |
+| ss_cold | 9 | 23.696 | 21 | 27.061 |
+| ff_hot | 7 | 23.903 | 14 | 27.518 |
 
-The fourth bench starts both tanks in quadrature, checks the lock before the first decision, searches the tail code on the comparator's decisions at the engine's timing, and then retunes vtune at the calibrated code to within 0.2 % of the output frequency. The swing target is 1.30 V differential peak, defined once in `benches/include/target.inc`. The self-biased coupling network sits in the fourth-harmonic null at the plan's 0.90 V.
+The fourth bench starts both tanks in quadrature, checks the lock before the first decision, searches the tail code on the comparator's decisions at the engine's timing, and then retunes vtune at the calibrated code to within 0.2 % of the output frequency. The swing target is 1.30 V differential peak, defined once in `benches/include/target.inc`.
+
+The drawn core first showed 4.6 degrees of I/Q error and too little base drive for band 1. The notes on the core layout (sections 4.6 to 4.8) give the causes and fixes: Magic's single-finger devices, three asymmetries of the wiring, and the base wiring against Cc.
 
 ## Use
 
@@ -79,14 +83,14 @@ Two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the main job: the whole circuit at typical, with the engine in d_cosim, printing the codes, the swing and the fourth harmonic (about 25 CPU-minutes) |
+| `make sim` | the main job: the whole circuit at typical, with the engine in d_cosim, printing the codes, the swing and the fourth harmonic (33 to 34 minutes a whole job in that CI run, with the machine full; not timed alone on the drawn core) |
 | `make check` | the test command: builds everything from source, runs pytest, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` installs the Python packages of `requirements.txt` and a few Debian packages, then calls `make check`.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It reads `signoff/hasquad.toml`, which includes the locked limits in `signoff/hasquad.limits.toml`, runs every bench at the typical, slow-cold and fast-hot corners and holds each figure to the specification. `signoff/hq_core.toml` includes `signoff/hq_core.limits.toml` and judges the drawn core, whose layout `make layout` builds from `layout/hq_core.py` into `build/gds/`. The command's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every unmet row with its best figure and every part that is not built yet.
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It reads `signoff/hasquad.toml`, which includes the locked limits in `signoff/hasquad.limits.toml`, runs every bench at the typical, slow-cold and fast-hot corners and holds each figure to the specification. `signoff/hq_core.toml` includes `signoff/hq_core.limits.toml` and judges the drawn core. `make layout` builds its layout from `layout/hq_core.py` into `build/gds/`, runs `signoff extract` on it and writes the netlist that both configurations simulate, `build/pex/hq_core.spice`, with `layout/fingers.py`. The command's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every unmet row with its best figure and every part that is not built yet.
 
 ## Layout of the repository
 

@@ -35,18 +35,20 @@ Each side of a cross-coupled pair is six Nx=1 instances. They are placed in two 
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/hq_core.toml` on the working tree of this change (on commit 201acbc), with the tuning bench on the extracted layout (capacitance only, fingers merged as in section 4.6). The varactor section of the schematic has 10 um varactors in two fingers, Cv of 16 um by 16 um, Rv of 40 um, Rvt of 46 um, Rvb of 146 um and Cvb of 20 um by 20 um, all rppd 0.5 um wide. The run ended SIGNOFF PASS.
+The figures below come from `signoff run signoff/hq_core.toml` in the CI run of 2026-12-20 on commit ba8be42, with the tuning bench on the extracted layout (capacitance only, fingers merged as in section 4.6), after the changes of sections 4.7 and 4.8. The varactor section of the schematic has 10 um varactors in two fingers, Cv of 16 um by 16 um, Rv of 40 um, Rvt of 46 um, Rvb of 146 um and Cvb of 20 um by 20 um, all rppd 0.5 um wide, and Cc is 4 um by 4 um. The run ended SIGNOFF PASS.
 
 | Figure | Value |
 |---|---|
 | DRC errors (kit KLayout deck) | 0 |
 | LVS | matched |
 | Area | 60,522 um² |
-| Wiring capacitance (wiring_fF) | 915 fF |
-| tuning_high at tt, ss_cold, ff_hot | 29.45, 29.10, 29.77 GHz (limit 27 GHz) |
-| f_low of the same runs (band 0, bank 7, vtune 0.15 V) | 20.30, 20.00, 20.62 GHz |
+| Wiring capacitance (wiring_fF) | 935 fF |
+| tuning_high at tt, ss_cold, ff_hot | 28.82, 28.58, 29.02 GHz (limit 27 GHz) |
+| f_low of the same runs (band 0, bank 7, vtune 0.15 V) | 20.05, 19.86, 20.33 GHz |
 
-The same layout simulated with each MOS finger as a device of its own, as Magic writes it, gave tuning_high of 27.59, 27.24 and 27.91 GHz and f_low of 19.55, 19.26 and 19.85 GHz (`signoff run signoff/hq_core.toml -j 3` on commit 71e6c6d's working tree). Sections 4.3 and 4.5 were measured on netlists of that kind.
+Before the I/Q balance and the larger Cc, with the fingers merged, the same configuration gave tuning_high of 29.45, 29.10 and 29.77 GHz and f_low of 20.30, 20.00 and 20.62 GHz, with 915 fF of wiring (run on the working tree of 201acbc).
+
+That layout, simulated with each MOS finger as a device of its own, as Magic writes it, gave tuning_high of 27.59, 27.24 and 27.91 GHz and f_low of 19.55, 19.26 and 19.85 GHz (`signoff run signoff/hq_core.toml -j 3` on commit 71e6c6d's working tree). Sections 4.3 and 4.5 were measured on netlists of that kind.
 
 The extracted tank ends carry about 23 to 25 fF of wiring, the collectors about 10 fF and the bases 26 to 28 fF (figures read on the layout with 20 um Cv, section 4.5, whose floorplan is the same). The schematic budgets 20 fF and 8 fF for the first two and nothing for the bases. Each varactor gate node carries about 11 fF, most of it the bottom plate of Cv to the substrate. vbv carries 0.4 fF to cmb and 0.2 fF to each positive tank end.
 
@@ -94,7 +96,7 @@ The extracted core first went into every bench of `signoff/hasquad.toml` as Magi
 
 Cause. Magic writes each finger of a multi-finger MOS as a device of its own, so the core had 224 sg13_lv_nmos instances where the schematic and the PCells have 20 multi-finger devices. The kit's PSP model does not give a single-finger device 1/n of an n-finger one. In an AC run at tt and 24 GHz, one 32 um coupling device of eight fingers had 15.0 fF on its drain (gate at 1.2 V, drain at 1.2 V, source at 1.0 V) and 18.3 fF on its gate (gate at 0 V). Eight 4 um devices of one finger each, with the same summed drain and source areas and perimeters, had 20.6 fF and 29.4 fF. In a 2 ns run of band 0, bank 0, vtune 0.60 V and code 16 at tt, the core as Magic writes it oscillated at 22.42 GHz, and with every group merged at 23.86 GHz. Leaving one group split at a time lowered that by 0.90 GHz for the coupling devices, 0.29 GHz for the bank switches, 0.26 GHz for the band switches and 0.09 GHz for the varactors. The split netlist also cost 15.3 ms a time point against 9.6 ms merged, in runs of that deck side by side with the same load.
 
-Fix. `make layout` runs `signoff extract` and then `layout/fingers.py`, which writes each group of fingers with the same gate, bulk, width, length and pair of channel nets as one device with ng fingers, the way the schematic and the PCell write it. Drain and source areas and perimeters are summed on the net of each finger's terminal. Capacitors, resistors and bipolars are copied unchanged, so the merged netlist holds all of Magic's wiring capacitance. Both configurations name it as the core's `extracted` netlist, which signoff matches against the schematic. With it, tuning_high and f_low are those of section 3, within 0.4 % of the schematic with its former wire loads, whose tuning_high was 29.30 GHz and f_low 20.36 GHz at tt (CI run of 2026-12-20 on 49f2c9a).
+Fix. `make layout` runs `signoff extract` and then `layout/fingers.py`, which writes each group of fingers with the same gate, bulk, width, length and pair of channel nets as one device with ng fingers, the way the schematic and the PCell write it. Drain and source areas and perimeters are summed on the net of each finger's terminal. Capacitors, resistors and bipolars are copied unchanged, so the merged netlist holds all of Magic's wiring capacitance. Both configurations name it as the core's `extracted` netlist, which signoff matches against the schematic. With it, the layout of that time gave tuning_high of 29.45 GHz and f_low of 20.30 GHz at tt (section 3), within 0.5 % of the schematic with its former wire loads, whose tuning_high was 29.30 GHz and f_low 20.36 GHz at tt (CI run of 2026-12-20 on 49f2c9a).
 
 Sections 4.3 and 4.5 were measured on split netlists. Their comparisons between layouts hold, but part of the loss that they put down to wiring came from the split fingers.
 

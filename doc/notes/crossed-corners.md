@@ -188,3 +188,7 @@ The second pass read the drawn core from a netlist in which Magic wrote each MOS
 | (d) ss_bcs | 20.963 | 29.585 | 1.617 | 1.551 |
 
 Both rows are met at the four crossings. The low end keeps 0.04 GHz at (d), which is the smallest margin of any crossing; before the larger Cc it missed there by 0.175 GHz and at (b) by 0.003 GHz (the same deck on the core of section 4.7). At (a) band 1 now swings 1.29 V at the top of vtune at the deck's fixed code 20.
+
+The start-up bench on the drawn core was not run at the crossings, and neither were the fourth and whole benches. The crossing (a) start stays in `signoff/pending` until it has been.
+
+What failed in the third pass, in short: on the final drawn core the tuning deck met both rows at the four crossings; on the drawn core before the larger Cc the low end missed at (b) and (d), by 0.003 and 0.175 GHz.

@@ -37,3 +37,20 @@ The CI run of 2026-12-20 on a fresh clone of commit 49f2c9a (`.ci/run` with an e
 | hq_core tuning, extracted | 3 | 1.7 to 1.8 |
 
 The start-up bench now runs three starts a job (band 1, band 0 and noise alone), so its jobs take about three times as long as before. The whole jobs ran 40 to 45 minutes against 25 to 32 before, with the machine full for the whole run. The run took 58.6 minutes, under 60, but the fourth job at ff_hot and 96 GHz stopped after half a minute, and a run in which that job completes may take longer.
+
+## CI run on ba8be42, drawn core
+
+From this commit every bench simulates the drawn core, extracted with its MOS fingers merged (note on the core layout, section 4.6), and the start-up bench records 36 ns a start instead of 52 ns. The CI run of 2026-12-20 on a fresh clone of commit ba8be42 (`.ci/run` with an empty HOME, 8 cores) took 57.9 minutes of wall time (3471 s) and exited 0. The two configurations ran side by side. The job times, read the same way as above, are given below.
+
+| Bench | Jobs in CI | Minutes a job | Start of the first job, min |
+|---|---|---|---|
+| tuning | 3 | 2.3 to 2.9 | 0.4 |
+| fourth | 13, and 2 folders of points that signoff merged with ff_hot's own | 8.7 to 15.3 | 0.4 |
+| mismatch | 10 (tt) | 0.7 to 0.9 | 12.1 |
+| whole | 3 | 33.1 to 34.1 | 14.7 |
+| startup | 6 | 12.2 to 17.1 | 28.5 |
+| tail_step | 3 | 0.4 to 0.5 | 44.5 |
+| engine | 1 | under 0.1 | 42.2 |
+| flow | 1 | 2.7 | 42.2 |
+
+signoff starts the jobs in the order of the rows, so the start-up jobs, whose row comes last of the transistor rows, begin about 28 minutes in; the last of them ended at 57.9 minutes. The run before it, on aa05fa5 with 52 ns start-up records, was stopped after 54 minutes with its last start-up jobs still running: two of its whole jobs had taken about 40 minutes and the third was still running, against the 45-minute time-out of that commit, and its first start-up job had taken about 26 minutes, against the default of 30. The time-outs are now 60 minutes for the whole bench and 45 for the start-up bench.
