@@ -189,6 +189,6 @@ The second pass read the drawn core from a netlist in which Magic wrote each MOS
 
 Both rows are met at the four crossings. The low end keeps 0.04 GHz at (d), which is the smallest margin of any crossing; before the larger Cc it missed there by 0.175 GHz and at (b) by 0.003 GHz (the same deck on the core of section 4.7). At (a) band 1 now swings 1.29 V at the top of vtune at the deck's fixed code 20.
 
-The start-up bench on the drawn core was not run at the crossings, and neither were the fourth and whole benches. The crossing (a) start stays in `signoff/pending` until it has been.
+The start-up deck of the CI run on ba8be42 (kick 1, 36 ns a start) was then run by hand on the drawn core at crossing (a), with the same header. Band 1 locked at 18.30 ns with a final I/Q error of 1.18 degree, band 0 at 15.80 ns (0.31 degree), and the start from noise alone in band 1 at 18.08 ns (1.19 degree), all with I leading. The kick -1 start was not run there, the other crossings were not rerun with this deck, and the fourth and whole benches were not run at the crossings on the drawn core.
 
-What failed in the third pass, in short: on the final drawn core the tuning deck met both rows at the four crossings; on the drawn core before the larger Cc the low end missed at (b) and (d), by 0.003 and 0.175 GHz.
+What failed in the third pass, in short: on the final drawn core the tuning deck met both rows at the four crossings and the start at (a) locked in both bands; on the drawn core before the larger Cc the low end missed at (b) and (d), by 0.003 and 0.175 GHz.
