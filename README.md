@@ -103,6 +103,6 @@ The project needs the `signoff` command, which is installed on the machine and i
 | `analysis/` | raw-file reader, harmonic and phase extractors |
 | `tests/` | pytest tests, the engine's Icarus testbench, and `tests/cases/` with the synthetic raw files and their generator |
 | `flow/` | the engine's OpenROAD-flow-scripts configuration |
-| `layout/` | the KLayout script that draws the core, and the script that pictures it |
+| `layout/` | the KLayout script that draws the core, the script that merges the extracted MOS fingers, and the script that pictures the layout |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review and the design notes |
