@@ -60,7 +60,6 @@ def parse_mos(line):
 def merge(lines):
     """The lines with each group of parallel fingers written as one device."""
     groups = {}
-    order = []
     out = []
     for line in lines:
         mos = parse_mos(line)
@@ -72,7 +71,6 @@ def merge(lines):
                params.get("pre_layout", ""))
         if key not in groups:
             groups[key] = {"name": name, "ends": (drain, source), "count": 0, "area": {}}
-            order.append(key)
             out.append(key)
         group = groups[key]
         group["count"] += 1
