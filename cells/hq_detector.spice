@@ -12,9 +12,10 @@
 xqip   vdd    ip     hold_i  vss  npn13G2  Nx=1
 xqin   vdd    in     hold_i  vss  npn13G2  Nx=1
 
-* 1 pF keeps the 48 GHz droop near 2 mV at 100 uA, and the sink still pulls
-* the node down at 0.1 V/ns when the swing falls
-xchi   hold_i  vss   cap_cmim  w=26u  l=26u
+* 0.34 pF lets the sink pull the node down at 0.3 V/ns when the swing falls,
+* so a search step settles within one 4 ns clock cycle. The 48 GHz droop is
+* then about 6 mV, which the ripple filter removes.
+xchi   hold_i  vss   cap_cmim  w=15u  l=15u
 
 * Level shift of about 0.56 V at 100 uA (21 squares plus heads). At the trip
 * swing det sits near 0.29 V at ss_cold and 0.56 V at ff_hot, inside the
@@ -22,8 +23,10 @@ xchi   hold_i  vss   cap_cmim  w=26u  l=26u
 * substrate, so det moves only 0.75 V per volt of swing. ref is shifted the
 * same way, so the trip holds.
 xrli   hold_i  det   vss  rppd  w=1u  l=21u    b=0
-* Ripple filter and kickback store
-xcfi   det     vss   cap_cmim  w=12u  l=12u
+* Ripple filter and kickback store, 0.3 ns with the level shift. The
+* comparator's kickback on det is larger than with a slower filter, but it
+* has died out by the next decision, and ref takes the same.
+xcfi   det     vss   cap_cmim  w=6u   l=6u
 xmsi   det     vbd   vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=4   as=6p   ad=6p   ps=42u   pd=42u
 
 * ------------------------------------------------------------------------------
@@ -31,9 +34,9 @@ xmsi   det     vbd   vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=4   as=6p   ad=6p  
 * ------------------------------------------------------------------------------
 xqqp   vdd    qp     hold_q  vss  npn13G2  Nx=1
 xqqn   vdd    qn     hold_q  vss  npn13G2  Nx=1
-xchq   hold_q  vss   cap_cmim  w=26u  l=26u
+xchq   hold_q  vss   cap_cmim  w=15u  l=15u
 xrlq   hold_q  detq  vss  rppd  w=1u  l=21u    b=0
-xcfq   detq    vss   cap_cmim  w=12u  l=12u
+xcfq   detq    vss   cap_cmim  w=6u   l=6u
 xmsq   detq    vbd   vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=4   as=6p   ad=6p   ps=42u   pd=42u
 
 * ------------------------------------------------------------------------------
@@ -42,9 +45,9 @@ xmsq   detq    vbd   vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=4   as=6p   ad=6p  
 * One device at the pair's current, so its DC Vbe is the reference that the
 * bench offset in vtarget is set against
 xqr    vdd    vtarget  hold_r  vss  npn13G2  Nx=1
-xchr   hold_r  vss   cap_cmim  w=26u  l=26u
+xchr   hold_r  vss   cap_cmim  w=15u  l=15u
 xrlr   hold_r  ref   vss  rppd  w=1u  l=21u    b=0
-xcfr   ref     vss   cap_cmim  w=12u  l=12u
+xcfr   ref     vss   cap_cmim  w=6u   l=6u
 xmsr   ref     vbd   vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=4   as=6p   ad=6p   ps=42u   pd=42u
 
 * ------------------------------------------------------------------------------

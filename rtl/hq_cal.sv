@@ -5,8 +5,8 @@
 `timescale 1ns / 1ps
 
 module hq_cal #(
-    parameter int HOLD_CYCLES   = 9,
-    parameter int SETTLE_CYCLES = 2
+    parameter int HOLD_CYCLES   = 10,
+    parameter int SETTLE_CYCLES = 1
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -30,7 +30,7 @@ module hq_cal #(
     // The start-up hold uses the first trial code, not full scale. Full scale
     // is 26 mA at tt and 34 mA at ff_hot, which drives the tanks far past the
     // swing target, while half scale starts both oscillators at every corner.
-    // Nine cycles of hold and the first bit's two put the first decision
+    // Ten cycles of hold and the first bit's two put the first decision
     // 12 cycles after the synchronised reset, past the 50 ns start-up limit.
 
     // --------------------------------------------------------------------------

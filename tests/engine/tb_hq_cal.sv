@@ -7,10 +7,10 @@
 module tb_hq_cal;
 
     localparam real PERIOD_NS     = 4.0;
-    localparam real PLANT_NS      = 7.0;
+    localparam real PLANT_NS      = 3.0;
     localparam real COMPARATOR_NS = 1.8;
-    localparam int  HOLD_CYCLES   = 9;
-    localparam int  BIT_CYCLES    = 3;
+    localparam int  HOLD_CYCLES   = 10;
+    localparam int  BIT_CYCLES    = 2;
     localparam int  TIMEOUT       = 400;
 
     logic       clk = 1'b0;
