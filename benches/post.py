@@ -41,14 +41,28 @@ def mismatch(folder):
     print(f"f_ghz = {point['f_ghz']:.4f}")
 
 
-# raw files of benches/startup.sp, one a start
+# raw files of benches/startup.sp, one a start; only the kick = 1 job starts
+# from noise alone
 STARTS = ("band1", "band0", "noise")
 
 
-def startup(folder):
+def job_starts():
+    """Starts that the start-up job records, from the kick that signoff sets."""
+    value = os.environ.get("SIGNOFF_KICK", "")
+    try:
+        kick = float(value)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_KICK is {value!r}, not 1 or -1") from None
+    if kick not in (1.0, -1.0):
+        raise MeasureError(f"SIGNOFF_KICK is {value!r}, not 1 or -1")
+    return STARTS if kick > 0 else STARTS[:2]
+
+
+def startup(folder, starts=None):
     """Lock time of each start, then the worst; a start that never locks fails the bench."""
+    starts = job_starts() if starts is None else starts
     locks, failed = [], []
-    for start in STARTS:
+    for start in starts:
         try:
             lock, error = figures.lock_time(read_raw(folder / f"startup_{start}.raw"), start=0.0)
         except MeasureError as reason:
@@ -62,11 +76,11 @@ def startup(folder):
     print(f"lock_ns = {max(locks) * 1e9:.3f}")
 
 
-# windows of benches/whole.sp: vtune at mid-range, lowest and highest, per band
-WHOLE_WINDOWS = {
-    0: {"mid": (107.0e-9, 108.5e-9), "low": (110.5e-9, 112.0e-9), "high": (114.0e-9, 115.5e-9)},
-    1: {"mid": (195.0e-9, 196.5e-9), "low": (198.5e-9, 200.0e-9), "high": (202.0e-9, 203.5e-9)},
-}
+# vtune visits of benches/whole.sp, one job a band: mid-range from VISIT, its
+# lowest from 3.7 ns later and its highest from 7.2 ns later, each read over
+# the last 1.5 ns of its stay
+VISIT = {0: 90.5e-9, 1: 114.5e-9}
+VISIT_WINDOWS = {"mid": (2.0e-9, 3.5e-9), "low": (5.5e-9, 7.0e-9), "high": (9.0e-9, 10.5e-9)}
 RAMP_END = 2e-9
 
 
@@ -101,43 +115,66 @@ def first_decision(columns):
     return time[after][left[0]]
 
 
-def search_end(columns, before):
-    """Last fall of busy before a time, the end of the search that it closes."""
+def busy_falls(columns, before):
+    """Times at which busy falls before a time, each the end of a search."""
     time = columns["time"]
     busy = columns["v(busy)"] > 0.5 * columns["v(vdd)"]
     falls = np.nonzero(busy[:-1] & ~busy[1:])[0]
-    falls = falls[time[falls + 1] <= before]
+    return time[falls[time[falls + 1] <= before] + 1]
+
+
+def search_end(columns, before):
+    """Last fall of busy before a time, the end of the search that it closes."""
+    falls = busy_falls(columns, before)
     if len(falls) == 0:
         raise MeasureError(f"busy never falls before {before * 1e9:.1f} ns")
-    return time[falls[-1] + 1]
+    return falls[-1]
 
 
-def whole(folder):
+def job_band():
+    """Band of the whole job, which signoff sets from the rows' at list."""
+    value = os.environ.get("SIGNOFF_BAND", "")
+    try:
+        band = int(float(value))
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_BAND is {value!r}, not 0 or 1") from None
+    if band not in VISIT:
+        raise MeasureError(f"SIGNOFF_BAND is {value!r}, not 0 or 1")
+    return band
+
+
+def whole(folder, band=None):
+    """Swing, fourth harmonic and first decision of one band's job.
+
+    The band 1 job changes band during the band 0 search, so busy must fall
+    once only: a fall before the band 1 search would mean that the engine
+    finished in band 0 instead of restarting.
+    """
+    band = job_band() if band is None else band
     columns = read_raw(folder / "whole.raw")
-    errors = {}
-    for band, windows in WHOLE_WINDOWS.items():
-        start, stop = windows["mid"]
-        if logic_level(columns, "v(busy)", start, stop):
-            raise MeasureError(f"band {band} search still busy at {start * 1e9:.1f} ns")
-        code = code_in(columns, start, stop)
-        railed = logic_level(columns, "v(railed)", start, stop)
-        for place, (start, stop) in windows.items():
-            point = figures.operating_point(columns, start, stop)
-            errors[band, place] = figures.swing_error_pct(point["swing_v"])
-            if place == "mid":
-                print(f"p4_band{band}_dbm = {point['p4_dbm']:.3f}")
-                print(f"f_band{band}_ghz = {point['f_ghz']:.4f}")
-                errors[band, "p4"] = point["p4_dbm"]
-            print(f"swing_band{band}_{place}_v = {point['swing_v']:.4f}")
-        print(f"search_end_band{band}_ns = {search_end(columns, windows['mid'][0]) * 1e9:.3f}")
-        print(f"code_band{band} = {code}")
-        print(f"railed_band{band} = {railed}")
+    windows = {place: (VISIT[band] + start, VISIT[band] + stop)
+               for place, (start, stop) in VISIT_WINDOWS.items()}
+    start, stop = windows["mid"]
+    if logic_level(columns, "v(busy)", start, stop):
+        raise MeasureError(f"band {band} search still busy at {start * 1e9:.1f} ns")
+    ends = busy_falls(columns, start)
+    if len(ends) != 1:
+        raise MeasureError(f"busy fell {len(ends)} times before {start * 1e9:.1f} ns, not once")
 
-    mid = [errors[band, "mid"] for band in WHOLE_WINDOWS]
-    every = [errors[band, place] for band in WHOLE_WINDOWS for place in ("mid", "low", "high")]
-    print(f"swing_error_pct = {abs(harmonics.worst(mid, 'magnitude')):.3f}")
-    print(f"swing_vtune_error_pct = {abs(harmonics.worst(every, 'magnitude')):.3f}")
-    print(f"p4_dbm = {harmonics.worst([errors[band, 'p4'] for band in WHOLE_WINDOWS], 'low'):.3f}")
+    errors = {}
+    for place, (start, stop) in windows.items():
+        point = figures.operating_point(columns, start, stop)
+        errors[place] = figures.swing_error_pct(point["swing_v"])
+        if place == "mid":
+            print(f"p4_dbm = {point['p4_dbm']:.3f}")
+            print(f"f_ghz = {point['f_ghz']:.4f}")
+        print(f"swing_{place}_v = {point['swing_v']:.4f}")
+    start, stop = windows["mid"]
+    print(f"search_end_ns = {ends[0] * 1e9:.3f}")
+    print(f"code = {code_in(columns, start, stop)}")
+    print(f"railed = {logic_level(columns, 'v(railed)', start, stop)}")
+    print(f"swing_error_pct = {abs(errors['mid']):.3f}")
+    print(f"swing_vtune_error_pct = {abs(harmonics.worst(list(errors.values()), 'magnitude')):.3f}")
     print(f"first_decision_ns = {first_decision(columns) * 1e9:.3f}")
 
 

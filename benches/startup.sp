@@ -31,19 +31,17 @@ Ikick_q   0  xdut.qp  PULSE(0 {kick_amp} {kick_at + quarter + kick * quarter} 5p
 * ------------------------------------------------------------------------------
 * The code is the engine's start-up code 10000. Band 1 runs in bank 1 and
 * band 0 in bank 6, the banks of the fourth bench at 108 and 84 GHz, with
-* vtune near mid-range. The start from noise alone runs in band 1 for
-* kick = 1 and in band 0 for kick = -1, so the two jobs of a corner cover
-* both bands. Each start runs 36 ns, so a lock up to about 34 ns shows that
-* it holds. A start that locks later fails the bench, although the limit is
-* 50 ns. The slowest lock measured so far is 19.3 ns (note on crossed
-* corners), and the shorter record keeps CI under its hour (note on the run
-* budget).
+* vtune near mid-range. The kick = 1 job also starts band 1 from noise alone,
+* once a corner, because band 1 is the band that can hold the wrong sense.
+* Each start runs 22 ns, so a lock up to about 21 ns shows that it holds. A
+* start that locks later fails the bench, although the limit is 50 ns. The
+* slowest lock measured so far is 19.3 ns (note on crossed corners).
 .control
 * reset drops the save list, so each run names its vectors again
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb)
 
 * band 1, bank 1
-tran 1p 36n
+tran 1p 22n
 write startup_band1.raw
 
 * band 0, bank 6
@@ -54,22 +52,22 @@ alterparam bank0 = 0
 alterparam vtune_v = 0.66
 reset
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb)
-tran 1p 36n
+tran 1p 22n
 write startup_band0.raw
 
-* noise alone
-alterparam kick_amp = 0
+* band 1 from noise alone
 if kick_sense > 0
+  alterparam kick_amp = 0
   alterparam band = 1
   alterparam bank2 = 0
   alterparam bank1 = 0
   alterparam bank0 = 1
   alterparam vtune_v = 0.71
+  reset
+  save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb)
+  tran 1p 22n
+  write startup_noise.raw
 end
-reset
-save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb)
-tran 1p 36n
-write startup_noise.raw
 .endc
 
 .end

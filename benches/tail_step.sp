@@ -47,8 +47,7 @@ xb0  c0  s0  vdd  vss  sg13g2_buf_1
 * each (0.27 V at tt, 0.12 V at ss_cold at full scale), the DC level of the
 * oscillator's emitters without swing. The I tail is measured, the Q tail
 * loads vbn.
-xti   vdd  vss  ti  vbn  c4 c3 c2 c1 c0  hq_tail
-xtq   vdd  vss  tq  vbn  c4 c3 c2 c1 c0  hq_tail
+xtail  vdd  vss  ti  tq  vbn  c4 c3 c2 c1 c0  hq_tail
 
 vmi   te   ti   0
 xqi1  vdd  vdd  te  vss  npn13G2  Nx=6

@@ -1,6 +1,6 @@
 * hasquad whole circuit with its calibration engine
 * ==============================================================================
-* whole.sp   Supply ramp, two calibrations and swing at both bands
+* whole.sp   Supply ramp and calibration, one job a band
 * ==============================================================================
 
 .param clk_delay = 0.5n
@@ -18,23 +18,29 @@ xbrst  rst_n   rst_s  vdl 0  sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * Schedule
 * ------------------------------------------------------------------------------
-* The engine holds for 9 cycles and takes 3 a bit, so the band 0 search ends
-* near 102 ns, or a cycle later where the reset leaves its synchroniser on
-* the next edge of the ramp (ss_cold). vtune then visits mid-range, its
-* lowest and its highest for 3.5 ns each, and band and bank change at
-* 115.5 ns. The band buffer charges the band switch gates slowly, so the
-* engine can see band and bank on different edges and restart twice, and the
-* band 1 search ends between 186 and 194 ns. vtune visits the same three
-* levels from 194 ns. The windows in benches/post.py follow these times.
-Vtune  vts  0  PWL(0 {vmid} 108.5n {vmid} 108.7n {vlow} 112n {vlow}
-+                               112.2n {vhigh} 115.5n {vhigh} 115.7n {vmid}
-+                               196.5n {vmid} 196.7n {vlow} 200n {vlow} 200.2n {vhigh})
-Vband  band_s  0  PWL(0 0 115.5n 0 115.6n {vdd})
+* signoff sets band to 0 or 1. The engine holds for 10 cycles and takes 2 a
+* bit, so its first decision falls near 54 ns, or a cycle later where the
+* reset leaves its synchroniser on the next edge of the ramp (ss_cold), and
+* the band 0 search ends by 90 ns.
+*
+* The band 1 job changes band and bank at 54.5 ns, while the first trial or
+* the second is held, so the engine restarts. The band buffer charges the
+* band switch gates slowly, so the engine can see band and bank on different
+* edges and restart twice, and the band 1 search ends by 113 ns.
+*
+* vtune then visits mid-range, its lowest and its highest for 3.5 ns each.
+* The windows in benches/post.py follow these times.
+.param change = 54.5n
+.param visit = {band > 0.5 ? 114.5n : 90.5n}
+.csparam stop_time = {visit + 10.5n}
+
+Vtune  vts  0  PWL(0 {vmid} {visit + 3.5n} {vmid} {visit + 3.7n} {vlow}
++                 {visit + 7n} {vlow} {visit + 7.2n} {vhigh})
+Vband  band_s  0  PWL(0 0 {change} 0 {change + 0.1n} {band * vdd})
 xbband   band   band_s   vdl 0  sg13g2_buf_1
-Vbank  bank_s  0  PWL(0 0 115.5n 0 115.6n {vdd})
 xbbank2  bank2  0        vdl 0  sg13g2_buf_1
 xbbank1  bank1  0        vdl 0  sg13g2_buf_1
-xbbank0  bank0  bank_s   vdl 0  sg13g2_buf_1
+xbbank0  bank0  band_s   vdl 0  sg13g2_buf_1
 
 .include benches/include/io.inc
 .include benches/include/engine_cosim.inc
@@ -57,7 +63,7 @@ Ikick  0  xdut.ip  PULSE(0 1m 8n 5p 5p 10p 1)
 set xtrtol=7
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb) v(out)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(busy) v(railed) v(vdd)
-tran 1p 203.5n
+tran 1p $&stop_time
 write whole.raw
 .endc
 

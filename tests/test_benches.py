@@ -13,6 +13,7 @@ import fourth  # noqa: E402
 import post  # noqa: E402
 
 from analysis.harmonics import MeasureError  # noqa: E402
+from analysis.rawfile import RawFileError  # noqa: E402
 from test_figures import record  # noqa: E402
 
 
@@ -42,7 +43,7 @@ def test_stress_takes_the_worst_pair_either_way(first_high):
 
 def test_search_samples_every_bit_once():
     control, last, stop = fourth.search_control(1.2)
-    assert control.count("resume") == 5
+    assert control.count("resume") == 10
     assert control.count("let decision") == 5
     assert stop > last
 
@@ -102,7 +103,7 @@ def startup_records(monkeypatch, locks):
 
 def test_startup_prints_the_worst_start(monkeypatch, capsys):
     startup_records(monkeypatch, [12e-9, 18e-9, 9e-9])
-    post.startup(Path("."))
+    post.startup(Path("."), post.STARTS)
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["lock_ns"]) == pytest.approx(float(lines["lock_band0_ns"]))
     assert float(lines["lock_ns"]) == pytest.approx(18.0 + 4 / 24, abs=0.05)
@@ -111,5 +112,48 @@ def test_startup_prints_the_worst_start(monkeypatch, capsys):
 def test_startup_fails_when_one_start_keeps_the_wrong_sense(monkeypatch, capsys):
     startup_records(monkeypatch, [12e-9, 40e-9, 9e-9])
     with pytest.raises(MeasureError, match="band0"):
-        post.startup(Path("."))
+        post.startup(Path("."), post.STARTS)
     assert "lock_ns" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("kick, starts", [("1", ("band1", "band0", "noise")),
+                                          ("-1", ("band1", "band0"))])
+def test_startup_job_reads_its_starts_from_the_kick(monkeypatch, kick, starts):
+    monkeypatch.setenv("SIGNOFF_KICK", kick)
+    assert post.job_starts() == starts
+
+
+@pytest.mark.parametrize("kick", ["", "0", "2", "one"])
+def test_startup_job_refuses_an_unknown_kick(monkeypatch, kick):
+    monkeypatch.setenv("SIGNOFF_KICK", kick)
+    with pytest.raises(MeasureError, match="SIGNOFF_KICK"):
+        post.job_starts()
+
+
+def test_startup_fails_on_a_missing_record(tmp_path):
+    with pytest.raises(RawFileError):
+        post.startup(tmp_path, post.STARTS)
+
+
+# ------------------------------------------------------------------------------
+# Whole post
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("band", ["0", "1", "1.0"])
+def test_whole_job_reads_its_band(monkeypatch, band):
+    monkeypatch.setenv("SIGNOFF_BAND", band)
+    assert post.job_band() == int(float(band))
+
+
+@pytest.mark.parametrize("band", ["", "2", "-1", "low"])
+def test_whole_job_refuses_an_unknown_band(monkeypatch, band):
+    monkeypatch.setenv("SIGNOFF_BAND", band)
+    with pytest.raises(MeasureError, match="SIGNOFF_BAND"):
+        post.job_band()
+
+
+def test_busy_falls_lists_every_end_before_the_window():
+    columns = busy_columns((5e-9, 12e-9))
+    assert post.busy_falls(columns, 13e-9) == pytest.approx([5e-9, 12e-9], abs=0.11e-9)
+    assert post.busy_falls(columns, 9e-9) == pytest.approx([5e-9], abs=0.11e-9)
+    assert len(post.busy_falls(columns, 4e-9)) == 0

@@ -27,8 +27,7 @@ xlo    trap out shunt hq_output_inductor
 * Tails and bias
 * ------------------------------------------------------------------------------
 
-xtail_i vdd vss tail_i vbn code4 code3 code2 code1 code0 hq_tail
-xtail_q vdd vss tail_q vbn code4 code3 code2 code1 code0 hq_tail
+xtail   vdd vss tail_i tail_q vbn code4 code3 code2 code1 code0 hq_tail
 xbias   vdd vss iref vbn vbd hq_bias
 
 * ------------------------------------------------------------------------------

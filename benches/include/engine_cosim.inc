@@ -14,20 +14,16 @@
 +                     code4 code3 code2 code1 code0 busy railed
 
 * ------------------------------------------------------------------------------
-* Input buffers and bridges
+* Input buffer and bridges
 * ------------------------------------------------------------------------------
-
-Xbclk   clk_b   clk     vdd     vss     sg13g2_buf_1
-Xbrst   rst_b   rst_n   vdd     vss     sg13g2_buf_1
-Xbband  band_b  band    vdd     vss     sg13g2_buf_1
-Xbbk2   bank2_b bank2   vdd     vss     sg13g2_buf_1
-Xbbk1   bank1_b bank1   vdd     vss     sg13g2_buf_1
-Xbbk0   bank0_b bank0   vdd     vss     sg13g2_buf_1
+* The bench drives clk, rst_n, band and bank from kit buffers, so the bridges
+* sense those nets directly. dec keeps a kit buffer, the flip-flop input that
+* loads the comparator in the engine.
 Xbdec   dec_b   dec     vdd     vss     sg13g2_buf_1
 
 * One threshold only. A bridge with in_low below in_high passes X between
 * them, and the engine's posedge would then fire on 0 to X and on X to 1.
-Ain     [clk_b rst_b band_b bank2_b bank1_b bank0_b dec_b]
+Ain     [clk rst_n band bank2 bank1 bank0 dec_b]
 +       [clk_d rst_d band_d bank2_d bank1_d bank0_d dec_d] engine_in
 .model engine_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
 
@@ -42,9 +38,11 @@ Aengine [clk_d rst_d band_d bank2_d bank1_d bank0_d dec_d]
 * ------------------------------------------------------------------------------
 * Output bridges and buffers
 * ------------------------------------------------------------------------------
-
-Aout    [code4_d code3_d code2_d code1_d code0_d busy_d railed_d]
-+       [code4_a code3_a code2_a code1_a code0_a busy_a railed_a] engine_out
+* The code bits drive both tails' bit switches through kit buffers. busy and
+* railed leave the bench unloaded, so they come from the bridge alone.
+Aout    [code4_d code3_d code2_d code1_d code0_d]
++       [code4_a code3_a code2_a code1_a code0_a] engine_out
+Astatus [busy_d railed_d] [busy railed] engine_out
 .model engine_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 
 Xbc4    code4   code4_a vdd     vss     sg13g2_buf_1
@@ -52,7 +50,5 @@ Xbc3    code3   code3_a vdd     vss     sg13g2_buf_1
 Xbc2    code2   code2_a vdd     vss     sg13g2_buf_1
 Xbc1    code1   code1_a vdd     vss     sg13g2_buf_1
 Xbc0    code0   code0_a vdd     vss     sg13g2_buf_1
-Xbbusy  busy    busy_a  vdd     vss     sg13g2_buf_1
-Xbrail  railed  railed_a vdd    vss     sg13g2_buf_1
 
 .ends hq_cal_engine
