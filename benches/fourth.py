@@ -29,35 +29,56 @@ def engine_parameter(name, path=ENGINE):
 
 
 # search timing
-# The clock starts at 2 ns, so that the first decision falls at 10 ns, a
-# trial's settling time after 2 ns allowed for lock. Both tanks lock within
-# about 0.7 ns of the kicks, and the lock check holds the bench to it.
+# The clock starts at 2 ns, so that the first decision falls on the first
+# rising edge that leaves a trial's settling time after 2 ns allowed for
+# lock. Both tanks lock within about 0.7 ns of the kicks, and the lock check
+# holds the bench to it.
 SETTLE_CYCLES     = engine_parameter("SETTLE_CYCLES")
 CLOCK_NS          = 4.0
 CLOCK_DELAY_NS    = 2.0
 LOCK_ALLOWANCE_NS = 2.0
 LOCK_PERIODS      = 4
 LOCK_RATIO        = (0.95, 1.05)
-TAIL_NS           = 2.0
+TAIL_NS           = 1.0
 
 # frequency and measurement
-FREQUENCY_NS      = 1.0
-TUNE_STOP_NS      = 2.0
-TUNE_RUNS         = 7
-RETUNE_RUNS       = 3
+# A frequency run stops at 1.2 ns: the tanks run steady from about 0.7 ns,
+# and its last 0.5 ns read within 0.02 % of the measurement window.
+FREQUENCY_NS      = 0.5
+FREQUENCY_STOP_NS = 1.2
+TUNE_RUNS         = 5
+RETUNE_RUNS       = 4
 MEASURE_SETTLE_NS = 2.0
 WINDOW_NS         = 1.5
 TOLERANCE_PCT     = 0.2
+NEAR_PCT          = 0.4
 NOMINAL_CODE      = 16
 VTUNE_MARGIN      = 0.15
 KICK_NS           = 0.05
 
-# band, bank and mid-vtune frequency at tt, a first guess that each run
-# corrects. Band 1 below 25 GHz needs more tail current than the DAC gives
-# for the swing target, so its larger banks are left out.
+# band, bank and the fundamental each serves in the frequency plan
+# The setting planned nearest the target is taken first. Band 1 below 25 GHz
+# needs more tail current than the DAC gives for the swing target, so its
+# larger banks are left out.
 PLAN_GHZ = {(0, 7): 20.5, (0, 6): 21.0, (0, 5): 21.4, (0, 4): 21.9,
             (0, 3): 22.4, (0, 2): 22.8, (0, 1): 23.3, (0, 0): 23.8,
             (1, 3): 25.3, (1, 2): 26.1, (1, 1): 27.0, (1, 0): 28.0}
+
+# band and bank, then GHz at five vtune points from the low end to the high end
+# From 1.2 ns runs at tt, 1.2 V and the nominal code: a first guess of vtune
+# that each run rescales to the corner.
+CURVE_GHZ = {(0, 7): (20.15, 20.43, 20.74, 21.02, 21.24),
+             (0, 6): (20.44, 20.73, 21.05, 21.34, 21.57),
+             (0, 5): (20.77, 21.07, 21.41, 21.71, 21.95),
+             (0, 4): (21.09, 21.41, 21.75, 22.07, 22.32),
+             (0, 3): (21.52, 21.85, 22.21, 22.55, 22.81),
+             (0, 2): (21.87, 22.22, 22.59, 22.94, 23.22),
+             (0, 1): (22.28, 22.64, 23.03, 23.39, 23.69),
+             (0, 0): (22.67, 23.05, 23.45, 23.82, 24.14),
+             (1, 3): (25.16, 25.64, 26.26, 26.80, 27.17),
+             (1, 2): (25.64, 26.15, 26.78, 27.34, 27.74),
+             (1, 1): (26.19, 26.74, 27.40, 27.98, 28.39),
+             (1, 0): (26.73, 27.31, 27.99, 28.59, 29.03)}
 
 TANKS = "v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)"
 SEARCH_SAVED = f"{TANKS} v(dec)"
@@ -121,19 +142,21 @@ def tank_frequency_ghz(columns, start, stop):
 
 
 # ------------------------------------------------------------------------------
-# Frequency search at the nominal code
+# Frequency runs and tuning at the nominal code
 # ------------------------------------------------------------------------------
 
-def tune_run(env, band, bank, vtune, target_ghz, index):
+def frequency_run(env, name, band, bank, code, vtune, target_ghz):
+    """Tank frequency in GHz at the end of a short run from the kicks."""
     control = "\n".join([
         "save v(xdut.ip) v(xdut.in)",
-        f"tran 1p {TUNE_STOP_NS}n",
-        f"write tune{index}.raw",
+        f"tran 1p {FREQUENCY_STOP_NS}n",
+        f"write {name}.raw",
     ])
-    _, columns = spicerun.run(f"tune{index}", "frequency search", env,
-                              body(env["vdd"], band, bank, NOMINAL_CODE, vtune, target_ghz),
-                              control, raw=f"tune{index}.raw")
-    return tank_frequency_ghz(columns, (TUNE_STOP_NS - FREQUENCY_NS) * 1e-9, TUNE_STOP_NS * 1e-9)
+    _, columns = spicerun.run(name, "frequency run", env,
+                              body(env["vdd"], band, bank, code, vtune, target_ghz),
+                              control, raw=f"{name}.raw")
+    return tank_frequency_ghz(columns, (FREQUENCY_STOP_NS - FREQUENCY_NS) * 1e-9,
+                              FREQUENCY_STOP_NS * 1e-9)
 
 
 def secant(point_a, point_b, target_ghz):
@@ -148,39 +171,78 @@ def slope(point_a, point_b):
     return (f_b - f_a) / (vtune_b - vtune_a)
 
 
-def tune(env, target_ghz):
-    """Band, bank, vtune, runs and GHz per volt for target_ghz, from at most TUNE_RUNS runs."""
+def error_pct(f_ghz, target_ghz):
+    return 100.0 * (f_ghz - target_ghz) / target_ghz
+
+
+def curve(setting, low, high, scale=1.0, curves=CURVE_GHZ):
+    """vtune and GHz of the curve of setting, evenly spread from low to high, scaled."""
+    ghz = scale * np.array(curves[setting], dtype=float)
+    if len(ghz) < 2 or not np.all(np.diff(ghz) > 0):
+        raise MeasureError(f"the curve of band and bank {setting} is not rising frequencies")
+    return np.linspace(low, high, len(ghz)), ghz
+
+
+def curve_vtune(setting, target_ghz, low, high, scale=1.0, curves=CURVE_GHZ):
+    """vtune at which the scaled curve reaches target_ghz, None where it does not."""
+    volts, ghz = curve(setting, low, high, scale, curves)
+    if not ghz[0] <= target_ghz <= ghz[-1]:
+        return None
+    return float(np.interp(target_ghz, ghz, volts))
+
+
+def curve_slope(setting, vtune, low, high, scale=1.0, curves=CURVE_GHZ):
+    """GHz per volt of the scaled curve on the step that holds vtune."""
+    volts, ghz = curve(setting, low, high, scale, curves)
+    step = int(np.clip(np.searchsorted(volts, vtune) - 1, 0, len(volts) - 2))
+    return slope((volts[step], ghz[step]), (volts[step + 1], ghz[step + 1]))
+
+
+def choose_setting(target_ghz, low, high, scale, tried, plan=PLAN_GHZ, curves=CURVE_GHZ):
+    """Untried band and bank planned nearest target_ghz whose scaled curve reaches it, and that vtune."""
+    guesses = {setting: curve_vtune(setting, target_ghz, low, high, scale, curves)
+               for setting in plan if setting not in tried}
+    reached = {setting: vtune for setting, vtune in guesses.items() if vtune is not None}
+    if not reached:
+        raise MeasureError(f"no untried band and bank reach {target_ghz:.3f} GHz")
+    setting = min(reached, key=lambda key: abs(plan[key] * scale - target_ghz))
+    return setting, reached[setting]
+
+
+def tune(env, target_ghz, plan=PLAN_GHZ, curves=CURVE_GHZ):
+    """Band, bank, vtune, runs and GHz per volt for target_ghz, from at most TUNE_RUNS runs.
+
+    Each run rescales the curves to the corner, and a second run on one
+    setting steps along the secant of the two. Where a step would leave the
+    vtune range, one run at that end decides whether the setting reaches.
+    """
     low, high = VTUNE_MARGIN, env["vdd"] - VTUNE_MARGIN
-    middle = 0.5 * (low + high)
     scale = 1.0
     tried = set()
-    runs = 0
-    while runs + 2 <= TUNE_RUNS:
-        untried = [key for key in PLAN_GHZ if key not in tried]
-        setting = min(untried, key=lambda key: abs(PLAN_GHZ[key] * scale - target_ghz))
-        tried.add(setting)
-        band, bank = setting
+    points = []
+    for run in range(TUNE_RUNS):
+        if not points:
+            setting, vtune = choose_setting(target_ghz, low, high, scale, tried, plan, curves)
+            tried.add(setting)
+        f_vtune = frequency_run(env, f"tune{run}", *setting, NOMINAL_CODE, vtune, target_ghz)
+        points.append((vtune, f_vtune))
+        scale *= f_vtune / float(np.interp(vtune, *curve(setting, low, high, scale, curves)))
+        if abs(error_pct(f_vtune, target_ghz)) <= TOLERANCE_PCT:
+            if len(points) > 1:
+                return *setting, vtune, run + 1, slope(points[-2], points[-1])
+            return *setting, vtune, run + 1, curve_slope(setting, vtune, low, high, scale, curves)
 
-        f_middle = tune_run(env, band, bank, middle, target_ghz, runs)
-        scale = f_middle / PLAN_GHZ[setting]
-        edge = high if target_ghz > f_middle else low
-        f_edge = tune_run(env, band, bank, edge, target_ghz, runs + 1)
-        runs += 2
-        if not min(f_middle, f_edge) <= target_ghz <= max(f_middle, f_edge):
-            continue
-
-        # one secant step inside the bracket, then a second where a run is left
-        points = [(middle, f_middle), (edge, f_edge)]
-        vtune = secant(points[0], points[1], target_ghz)
-        gain = slope(points[0], points[1])
-        if runs < TUNE_RUNS:
-            f_vtune = tune_run(env, band, bank, vtune, target_ghz, runs)
-            runs += 1
-            partner = points[0] if (f_vtune - target_ghz) * (f_middle - target_ghz) < 0 else points[1]
-            gain = slope((vtune, f_vtune), partner)
-            vtune = secant((vtune, f_vtune), partner, target_ghz)
-        return band, bank, vtune, runs, gain
-    raise MeasureError(f"no band and bank reach {target_ghz:.3f} GHz in {runs} runs")
+        # next vtune on this setting, its end, or a new setting
+        edge = high if target_ghz > f_vtune else low
+        if len(points) > 1:
+            vtune = secant(points[-2], points[-1], target_ghz)
+        else:
+            vtune = curve_vtune(setting, target_ghz, low, high, scale, curves)
+        if vtune is None or not low <= vtune <= high:
+            vtune = edge
+            if points[-1][0] == edge:
+                points = []
+    raise MeasureError(f"no band and bank reach {target_ghz:.3f} GHz in {TUNE_RUNS} runs")
 
 
 # ------------------------------------------------------------------------------
@@ -199,20 +261,28 @@ def sample_times_ns(settle_cycles=SETTLE_CYCLES):
     return [first + position * (settle_cycles + 1) * CLOCK_NS for position in range(5)]
 
 
+def apply_times_ns(settle_cycles=SETTLE_CYCLES):
+    """Rising edges after the five reads, at which the next trials and then the searched code apply."""
+    return [sample + CLOCK_NS / 2 for sample in sample_times_ns(settle_cycles)]
+
+
 def search_control(vdd, settle_cycles=SETTLE_CYCLES):
-    """Control block that holds the first trial, 10000, then decides each bit from the MSB."""
-    # Each trial code is applied at the falling edge where the last decision
-    # is read, half a cycle before the engine would apply it, so the
-    # comparator sees it half a cycle longer than in the engine.
+    """Control block that holds the first trial, 10000, then decides each bit from the MSB.
+
+    Returns the block, the time the searched code applies and the stop time.
+    """
     samples = sample_times_ns(settle_cycles)
-    stop_ns = samples[-1] + TAIL_NS
+    applies = apply_times_ns(settle_cycles)
+    stop_ns = applies[-1] + TAIL_NS
 
     lines = [f"save {SEARCH_SAVED}"]
-    lines += [f"stop when time = {sample:.4f}n" for sample in samples]
+    lines += [f"stop when time = {time:.4f}n" for pair in zip(samples, applies) for time in pair]
     lines += [f"tran 1p {stop_ns:.4f}n", f"let code = {NOMINAL_CODE}"]
     for bit in reversed(range(5)):
         lines += [f"* decision on bit {bit}",
                   "let decision = v(dec)[length(v(dec)) - 1]",
+                  "resume",
+                  "* next code at the rising edge",
                   f"if decision > {vdd / 2}",
                   f"  alter vcode{bit} dc = 0",
                   f"  let code = code - {1 << bit}",
@@ -221,7 +291,7 @@ def search_control(vdd, settle_cycles=SETTLE_CYCLES):
             lines += [f"alter vcode{bit - 1} dc = {vdd}", f"let code = code + {1 << (bit - 1)}"]
         lines.append("resume")
     lines += ["echo \"searched_code = $&code\"", "write search.raw"]
-    return "\n".join(lines), samples[-1], stop_ns
+    return "\n".join(lines), applies[-1], stop_ns
 
 
 def search(env, band, bank, vtune, target_ghz):
@@ -285,10 +355,6 @@ def check_lock(columns, start, evaluation, settle):
 # Retune at the searched code and measurement
 # ------------------------------------------------------------------------------
 
-def error_pct(f_ghz, target_ghz):
-    return 100.0 * (f_ghz - target_ghz) / target_ghz
-
-
 def measure_run(env, band, bank, code, vtune, target_ghz, index):
     stop_ns = MEASURE_SETTLE_NS + WINDOW_NS
     control = "\n".join([f"save {MEASURE_SAVED}", f"tran 1p {stop_ns}n", f"write measure{index}.raw"])
@@ -303,7 +369,9 @@ def retune(env, band, bank, code, target_ghz, searched, gain):
     """Runs at the searched code until the tank is within tolerance, at most RETUNE_RUNS.
 
     searched is (vtune, GHz) at the end of the search and gain the GHz per
-    volt of the nominal code.
+    volt of the nominal code. While the last point is more than NEAR_PCT
+    from the target, the next run is a frequency run, a third as long as a
+    measurement run; the last run is always a measurement run.
     """
     low, high = VTUNE_MARGIN, env["vdd"] - VTUNE_MARGIN
     points = [searched]
@@ -313,6 +381,10 @@ def retune(env, band, bank, code, target_ghz, searched, gain):
         else:
             vtune = secant(points[-2], points[-1], target_ghz)
         vtune = min(max(vtune, low), high)
+        if abs(error_pct(points[-1][1], target_ghz)) > NEAR_PCT and index < RETUNE_RUNS - 1:
+            points.append((vtune, frequency_run(env, f"retune{index}", band, bank, code,
+                                                vtune, target_ghz)))
+            continue
         columns, point, window = measure_run(env, band, bank, code, vtune, target_ghz, index)
         points.append((vtune, point["f_ghz"]))
         if abs(error_pct(point["f_ghz"], target_ghz)) <= TOLERANCE_PCT:

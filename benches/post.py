@@ -79,7 +79,7 @@ def startup(folder, starts=None):
 # vtune visits of benches/whole.sp, one job a band: mid-range from VISIT, its
 # lowest from 3.7 ns later and its highest from 7.2 ns later, each read over
 # the last 1.5 ns of its stay
-VISIT = {0: 90.5e-9, 1: 114.5e-9}
+VISIT = {0: 90.5e-9, 1: 112.0e-9}
 VISIT_WINDOWS = {"mid": (2.0e-9, 3.5e-9), "low": (5.5e-9, 7.0e-9), "high": (9.0e-9, 10.5e-9)}
 RAMP_END = 2e-9
 

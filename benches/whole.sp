@@ -26,12 +26,12 @@ xbrst  rst_n   rst_s  vdl 0  sg13g2_buf_1
 * The band 1 job changes band and bank at 54.5 ns, while the first trial or
 * the second is held, so the engine restarts. The band buffer charges the
 * band switch gates slowly, so the engine can see band and bank on different
-* edges and restart twice, and the band 1 search ends by 113 ns.
+* edges and restart twice, and the band 1 search ends by 110 ns.
 *
 * vtune then visits mid-range, its lowest and its highest for 3.5 ns each.
 * The windows in benches/post.py follow these times.
 .param change = 54.5n
-.param visit = {band > 0.5 ? 114.5n : 90.5n}
+.param visit = {band > 0.5 ? 112n : 90.5n}
 .csparam stop_time = {visit + 10.5n}
 
 Vtune  vts  0  PWL(0 {vmid} {visit + 3.5n} {vmid} {visit + 3.7n} {vlow}
