@@ -123,14 +123,6 @@ def busy_falls(columns, before):
     return time[falls[time[falls + 1] <= before] + 1]
 
 
-def search_end(columns, before):
-    """Last fall of busy before a time, the end of the search that it closes."""
-    falls = busy_falls(columns, before)
-    if len(falls) == 0:
-        raise MeasureError(f"busy never falls before {before * 1e9:.1f} ns")
-    return falls[-1]
-
-
 def job_band():
     """Band of the whole job, which signoff sets from the rows' at list."""
     value = os.environ.get("SIGNOFF_BAND", "")

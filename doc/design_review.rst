@@ -6,7 +6,9 @@ The plan was reviewed before any design work, by reading and hand arithmetic
 on the kit's model cards, with no circuit simulated. A second reading of the
 plan and the specification found three more cases (S1 to S3). The first whole
 circuit was then reviewed as built, from its netlists, benches and notes and
-from short single-bench runs, which found DR11 to DR18. The table below keeps
+from short single-bench runs, which found DR11 to DR18, and the drawn core
+was reviewed from a CI run's waveforms, which found DR19 to DR23 (DR19 to DR22
+are not yet taken into the design). The table below keeps
 each failing case, its severity, the fix taken into the design or the reason
 for none, and the test or run that covers it.
 
@@ -206,3 +208,25 @@ for none, and the test or run that covers it.
        11.5 % under the target, one code under the trip, and p4 is 0.2 dB
        short at ss_cold; the offset has not been refitted on the drawn core.
      - ``whole`` swing rows at three corners
+   * - DR23
+     - Verification did not fit the machines. On a fresh clone of 09f7e2c
+       on another machine of the same kind, the three whole jobs ran past
+       their 60-minute time-out and CI took 108 minutes. Each search trial
+       was held 12 ns while the swing settles in under 2 ns, both start-up
+       jobs of a corner started from noise, and the fourth bench replayed a
+       62 ns search in every job.
+     - CI fails on a slower machine
+     - The whole circuit runs one job a band, the band 1 job reaching band
+       1 by a change during the band 0 search. The engine takes two cycles
+       a bit with a ten-cycle hold, after the detector's hold and filter
+       capacitors were cut so that it settles within one cycle (own row
+       ``detector_step``). Both tails share one bit switch a bit, KLU
+       replaces Sparse 1.3, and the engine's d_cosim bridges sense the
+       bench's buffered inputs directly. Start-up records are 22 ns with one
+       start from noise a corner, and the fourth bench follows the engine's
+       timing with 1.2 ns frequency runs. The CI run on baf3903 took 48.9
+       minutes and 377 CPU-minutes on a machine about 1.8 times slower than
+       the one where 09f7e2c landed, with the longest job at 31.4 minutes
+       against a 70-minute time-out; the 40-minute aim is not met on that
+       machine (note on the run budget).
+     - CI wall time and the per-job table in the note on the run budget

@@ -80,14 +80,12 @@ def busy_columns(falls):
 
 
 @pytest.mark.parametrize("falls", [(5e-9, 12e-9), (12e-9, 5e-9)])
-def test_search_end_takes_the_last_fall_before_the_window(falls):
-    assert post.search_end(busy_columns(falls), 13e-9) == pytest.approx(12e-9, abs=0.11e-9)
-    assert post.search_end(busy_columns(falls), 9e-9) == pytest.approx(5e-9, abs=0.11e-9)
+def test_busy_falls_in_time_order_either_way(falls):
+    assert post.busy_falls(busy_columns(falls), 13e-9) == pytest.approx([5e-9, 12e-9], abs=0.11e-9)
 
 
-def test_search_end_without_a_fall_fails():
-    with pytest.raises(MeasureError, match="never falls"):
-        post.search_end(busy_columns(()), 13e-9)
+def test_busy_falls_without_a_fall_is_empty():
+    assert len(post.busy_falls(busy_columns(()), 13e-9)) == 0
 
 
 # ------------------------------------------------------------------------------
@@ -157,3 +155,25 @@ def test_busy_falls_lists_every_end_before_the_window():
     assert post.busy_falls(columns, 13e-9) == pytest.approx([5e-9, 12e-9], abs=0.11e-9)
     assert post.busy_falls(columns, 9e-9) == pytest.approx([5e-9], abs=0.11e-9)
     assert len(post.busy_falls(columns, 4e-9)) == 0
+
+
+def whole_busy(monkeypatch, falls):
+    """Feed post.whole a record that holds only busy, low for 2 ns after each fall."""
+    time = np.arange(0.0, 130e-9, 0.1e-9)
+    low = np.zeros_like(time, dtype=bool)
+    for fall in falls:
+        low |= time >= fall if fall == falls[-1] else (time >= fall) & (time < fall + 2e-9)
+    columns = {"time": time, "v(vdd)": np.full_like(time, 1.2), "v(busy)": np.where(low, 0.0, 1.2)}
+    monkeypatch.setattr(post, "read_raw", lambda path: columns)
+
+
+def test_whole_refuses_a_band_0_search_that_ended_before_the_restart(monkeypatch):
+    whole_busy(monkeypatch, (50e-9, 100e-9))
+    with pytest.raises(MeasureError, match="2 times"):
+        post.whole(Path("."), band=1)
+
+
+def test_whole_refuses_a_search_still_busy_at_the_visits(monkeypatch):
+    whole_busy(monkeypatch, (120e-9,))
+    with pytest.raises(MeasureError, match="still busy"):
+        post.whole(Path("."), band=1)

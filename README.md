@@ -25,55 +25,56 @@ hasquad is a two-band quadrature LC source on IHP SG13G2 for a rotational-spectr
 
 ## Results
 
-The table below gives every row of the specification with its figures at the three corners. Every bench simulates the drawn core: hq_core as signoff extracts it from the layout (Magic, capacitance only), with its MOS fingers merged back into the drawn multi-finger devices by `layout/fingers.py`. The IP's tails, bias, detector and comparator are simulated from their schematics. tt is 1.2 V and 27 C, ss_cold is 1.08 V and -20 C with wcs passives and bipolars, and ff_hot is 1.32 V and 85 C with bcs. Every figure comes from the CI run of 2026-12-20 on a fresh clone of commit ba8be42 (`.ci/run`, which calls `make check`), and every row or item not met is listed in `signoff/pending` with its figure.
+The table below gives every row of the specification with its figures at the three corners. Every bench simulates the drawn core: hq_core as signoff extracts it from the layout (Magic, capacitance only), with its MOS fingers merged back into the drawn multi-finger devices by `layout/fingers.py`. The IP's tails, bias, detector and comparator are simulated from their schematics. tt is 1.2 V and 27 C, ss_cold is 1.08 V and -20 C with wcs passives and bipolars, and ff_hot is 1.32 V and 85 C with bcs. Every figure comes from the CI run of 2026-12-21 on a fresh clone of commit baf3903 (`.ci/run`, which calls `make check`). That run met every row that it measured and ended SIGNOFF FAIL only because `signoff/pending` still held the p4 row, under which nothing failed. Every row or item not met or not built is listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| tuning_low, GHz | at most 21.0 | 20.053 | 19.859 | 20.332 | tuning |
-| tuning_high, GHz | at least 27.0 | 28.817 | 28.578 | 29.015 | tuning |
-| p4 at 84 / 96 / 108 GHz, dBm | at least -28 | -23.37 / -26.90 / -20.27 | -25.66 / **-28.20** / -21.76 | -24.03 / -24.39 / -20.02 | fourth |
-| iq_phase at 84 / 96 / 108 GHz, deg | at most 3 | 0.430 / 1.114 / 0.648 | 0.660 / 1.490 / 0.859 | 0.347 / 0.635 / 0.452 | fourth |
-| vce at 1.32 V, 84 / 108 GHz, V | at most 1.5 | 1.236 / 1.192 | 1.254 / 1.251 | 1.168 / 1.140 | fourth |
-| power at 84 / 96 / 108 GHz, mW | at most 46 (tt) | 24.85 / 16.26 / 37.03 | | | fourth |
-| spurs, dB | at least 15 | 32.61 worst, 10 of 10 samples met | | | mismatch, 10 fixed seeds at tt |
-| swing, % | at most 12 | 5.12 | 0.53 | 2.81 | whole |
-| function_tt, dBm | at least -28 | -23.64 | | | whole |
-| function, dBm | at least -28 | -23.64 | -22.63 | -21.67 | whole |
-| startup from kick 1 / -1, ns | at most 50 | 13.48 / 13.52 | 15.49 / 15.49 | 11.46 / 11.46 | startup, both bands and noise alone |
+| tuning_low, GHz | at most 21.0 | 20.051 | 19.861 | 20.328 | tuning |
+| tuning_high, GHz | at least 27.0 | 28.806 | 28.563 | 29.011 | tuning |
+| p4 at 84 / 96 / 108 GHz, dBm | at least -28 | -23.22 / -26.89 / -21.52 | -25.48 / -27.80 / -21.57 | -23.92 / -24.34 / -19.90 | fourth |
+| iq_phase at 84 / 96 / 108 GHz, deg | at most 3 | 0.424 / 1.107 / 0.713 | 0.647 / 1.461 / 0.856 | 0.335 / 0.629 / 0.445 | fourth |
+| vce at 1.32 V, 84 / 108 GHz, V | at most 1.5 | 1.240 / 1.196 | 1.218 / 1.255 | 1.174 / 1.143 | fourth |
+| power at 84 / 96 / 108 GHz, mW | at most 46 (tt) | 24.82 / 16.23 / 34.98 | | | fourth |
+| spurs, dB | at least 15 | 36.01 worst, 10 of 10 samples met | | | mismatch, 10 fixed seeds at tt |
+| swing, band 0 / 1, % | at most 12 | 4.67 / 1.89 | 5.56 / 1.09 | 2.32 / 1.04 | whole |
+| function_tt, band 0 / 1, dBm | at least -28 | -23.52 / -19.71 | | | whole |
+| function, band 0 / 1, dBm | at least -28 | -23.52 / -19.71 | -25.62 / -22.38 | -21.60 / -19.91 | whole |
+| startup from kick 1 / -1, ns | at most 50 | 13.34 / 13.34 | 15.25 / 15.25 | 11.59 / 11.59 | startup, both bands, and noise alone in band 1 |
 | code_overlap | at least 0 MHz | not built (model) | | | |
 | model_agreement | at most 3 dB | not built (model) | | | |
 | phase_noise (stretch) | at most -88 dBc/Hz | not built (model) | | | |
 | engine_bench | 0 failures | 0 | | | Icarus |
 | engine_reset | 0 unknowns | 0 | | | Icarus |
 | flow_routing | 0 violations | 0 | | | OpenROAD, sg13g2_stdcell |
-| flow_setup, ns | at least 0 | 0.514 | | | slow and fast Liberty, 5 % derate |
-| flow_hold, ns | at least 0 | 0.114 | | | slow and fast Liberty, 5 % derate |
+| flow_setup, ns | at least 0 | 0.521 | | | slow and fast Liberty, 5 % derate |
+| flow_hold, ns | at least 0 | 0.117 | | | slow and fast Liberty, 5 % derate |
 
-p4 misses its limit at ss_cold and 96 GHz by 0.2 dB. There the search ends at code 7 with 1.166 V of swing, one code under the detector's trip, where the schematic had calibrated code 9 with 1.296 V; the row stands in `signoff/pending`. At 96 GHz band 0 needs only codes 6 to 7, and at ss_cold the search read 1.289 V at code 8 and 1.209 V at code 7, a step of about 7 % in swing.
+p4 holds its limit at 96 GHz by only 0.2 dB at ss_cold. Band 0 calibrates there at code 7 with 1.175 V of swing, 9.6 % under the 1.30 V target, because near code 7 one code moves the swing by about 7 %. At 1.32 V with ss_cold's models, which no locked row judges, 84 GHz calibrated to code 7 with 1.111 V and gave -34.45 dBm.
 
-The project adds three rows of its own, which are held like the specification's.
+The project adds four rows of its own, which are held like the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| swing_vtune, % | at most 12 | 7.80 | 9.45 | 6.96 | whole, both vtune limits after each search |
-| first_decision, ns | at least 50 | 53.90 | 58.05 | 53.82 | whole |
-| tail_settle, % | within 1 | -0.40 | -0.80 | -0.31 | tail_step |
+| swing_vtune, band 0 / 1, % | at most 12 | 5.30 / 10.73 | 7.83 / 8.13 | 4.04 / 7.37 | whole, mid-range and both vtune limits after the search |
+| first_decision, ns | at least 50 | 53.85 | 53.96 | 53.78 | whole, both bands |
+| detector_step, % | at most 0.5 | 0.328 | 0.412 | 0.358 | detector_step |
+| tail_settle, % | within 1 | -0.40 | -0.79 | -0.31 | tail_step |
 
 The drawn core is also judged in its own configuration, `signoff/hq_core.toml`, on the same merged extraction. In the same CI run it ended SIGNOFF PASS, with zero DRC errors and an LVS match. Its one row is given below.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| tuning_high, drawn core, GHz | at least 27.0 | 28.817 | 28.578 | 29.015 | hq_core tuning |
+| tuning_high, drawn core, GHz | at least 27.0 | 28.806 | 28.563 | 29.011 | hq_core tuning |
 
-The whole bench runs the circuit from a supply ramp with the engine in d_cosim. The engine holds the first trial code for 9 cycles after its synchronised reset, searches band 0, bank 0 with vtune at mid-range at three cycles a bit, and searches again after the change to band 1, bank 1. The calibrated codes and the fundamental at mid-range vtune are listed below.
+The whole bench runs the circuit from a supply ramp with the engine in d_cosim, one job a band. The engine holds the first trial code for 10 cycles after its synchronised reset and then takes two cycles a bit. The band 0 job searches band 0, bank 0 with vtune at mid-range. The band 1 job changes to band 1, bank 1 at 54.5 ns, while the band 0 search runs, so the engine restarts and searches band 1. Each job then visits mid-range, the lowest and the highest vtune. The calibrated codes and the fundamental at mid-range vtune are listed below.
 
 | Corner | Band 0 code | Band 0 fundamental, GHz | Band 1 code | Band 1 fundamental, GHz |
 |---|---|---|---|---|
-| tt | 7 | 23.839 | 15 | 27.401 |
-| ss_cold | 9 | 23.696 | 21 | 27.061 |
-| ff_hot | 7 | 23.903 | 14 | 27.518 |
+| tt | 7 | 23.840 | 16 | 27.373 |
+| ss_cold | 8 | 23.717 | 20 | 27.090 |
+| ff_hot | 7 | 23.904 | 14 | 27.521 |
 
-The fourth bench starts both tanks in quadrature, checks the lock before the first decision, searches the tail code on the comparator's decisions at the engine's timing, and then retunes vtune at the calibrated code to within 0.2 % of the output frequency. The swing target is 1.30 V differential peak, defined once in `benches/include/target.inc`.
+The fourth bench starts both tanks in quadrature, checks the lock before the first decision, searches the tail code on the comparator's decisions at the engine's own timing, each trial code applied on a rising clock edge, and then retunes vtune at the calibrated code to within 0.2 % of the output frequency. The swing target is 1.30 V differential peak, defined once in `benches/include/target.inc`. The detector settles within one clock cycle of a search step (own row detector_step and the note on the engine's bit cycles).
 
 The drawn core first showed 4.6 degrees of I/Q error and too little base drive for band 1. The notes on the core layout (sections 4.6 to 4.8) give the causes and fixes: Magic's single-finger devices, three asymmetries of the wiring, and the base wiring against Cc.
 
@@ -83,10 +84,10 @@ Two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the main job: the whole circuit at typical, with the engine in d_cosim, printing the codes, the swing and the fourth harmonic (33 to 34 minutes a whole job in that CI run, with the machine full; not timed alone on the drawn core) |
+| `make sim` | the main job: the whole circuit at typical, one job a band side by side, with the engine in d_cosim, printing the codes, the swing and the fourth harmonic (19.2 and 29.7 minutes on this project's 8-core machine with 8 jobs running; not timed on an idle machine) |
 | `make check` | the test command: builds everything from source, runs pytest, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` installs the Python packages of `requirements.txt` and a few Debian packages, then calls `make check`.
+`.ci/run` installs the Python packages of `requirements.txt` and a few Debian packages, then calls `make check`. On a fresh clone of baf3903 it took 48.9 minutes with 8 jobs at a time and 377 CPU-minutes in all; the note on the run budget gives every job's time.
 
 ## Sign-off
 

@@ -1,56 +1,46 @@
 # Run budget
 
-The table below gives every job of the CI run of 2026-12-20 on a fresh clone of commit 2e8a472 (`.ci/run` with an empty HOME, 8 cores). Each job is one ngspice thread, so its wall time is close to its CPU time. The times were read from the first and last files of each run folder.
+The CI run of 2026-12-21 on a fresh clone of commit baf3903 (`.ci/run` with an empty HOME, 8 cores) took 48.9 minutes of wall time (2934 s) with its package installs. It simulated every row and ended SIGNOFF FAIL on one item only: the pending row of p4, under which nothing failed any more, so the row had to go. hq_core ended SIGNOFF PASS. The table below gives every job of `signoff/hasquad.toml` in that run. Each job is one ngspice thread, so its wall time, read from the first and last files of its run folder, is close to its CPU time. The machine ran 8 such jobs at once from the start to 44 minutes in (load average 8.0 to 8.8 where sampled), plus the three jobs of `signoff/hq_core.toml` in the first 3 minutes.
 
-| Bench | Jobs in CI | Simulated time a job | Minutes a job |
-|---|---|---|---|
-| tuning | 3 | 2 x 4 ns | 1.2 to 1.3 |
-| fourth | 15 | 2 ns tuning runs, a 62 ns search, 3.5 ns measurement runs | 6.5 to 11.2 |
-| mismatch | 10 (tt) | 6 ns | 0.5 to 0.8 |
-| startup | 6 | 60 ns | 6.7 to 7.5 |
-| whole | 3 | 203.5 ns with the engine in d_cosim | 27.1 (tt), 31.6 (ss_cold), 25.5 (ff_hot) |
-| tail_step | 3 | 144 ns, no oscillator | 0.5 |
-| engine | 1 | Icarus | under 0.1 |
-| flow | 1 | OpenROAD | 2.8 |
-| hq_core tuning | 3 | 2 x 4 ns | 0.8 to 0.9 |
+| Bench | Jobs | Simulated time a job | Minutes a job | CPU-minutes | Time-out, minutes |
+|---|---|---|---|---|---|
+| whole, band 0 | 3 | 101 ns | 20.0 to 22.9 | 63.2 | 70 |
+| whole, band 1 | 3 | 122.5 ns | 27.2 to 31.4 | 88.3 | 70 |
+| startup, kick 1 | 3 | 3 x 22 ns | 10.0 to 10.6 | 30.6 | 45 |
+| startup, kick -1 | 3 | 2 x 22 ns | 6.5 to 7.5 | 21.3 | 45 |
+| fourth | 15 | 47 to 53 ns | 7.4 to 11.1 | 141.3 | 40 |
+| mismatch | 10 (tt) | 6 ns | 0.6 to 1.1 | 8.0 | 30 |
+| tuning | 3 | 2 x 4 ns | 1.4 to 1.9 | 5.1 | 30 |
+| detector_step | 3 | 54 ns, no oscillator | 1.3 to 1.9 | 4.8 | 30 |
+| tail_step | 3 | 144 ns, no oscillator | 0.4 to 0.5 | 1.4 | 30 |
+| engine | 1 | Icarus | under 0.1 | 0.0 | 30 |
+| flow | 1 | OpenROAD | 4.7 | 4.7 | 30 |
+| hq_core tuning | 3 | 2 x 4 ns | 2.4 to 3.2 | 8.5 | 30 |
 
-The run took 42.6 minutes of wall time and 267 CPU-minutes, with 41.4 minutes in the spec check of `signoff/hasquad.toml`. signoff started the whole jobs 9.5 minutes in, after the first fourth jobs, so they set the wall time. The block benches with no row (coupling_cell, core_osc, detector, comparator, cosim_demo) are not run by `signoff run`.
+That is 377 CPU-minutes in all. signoff runs the fourth bench's two 1.32 V points at ff_hot as jobs of their own, although ff_hot's supply is 1.32 V already, so 15 fourth jobs ran where 13 are distinct.
 
-Alone at tt, with `signoff sim signoff/hasquad.toml whole --corner tt`, the whole bench took 25.0 CPU-minutes on the 200.5 ns schedule that preceded the present one, inside its budget of 45. `make sim` runs that job.
+## Machine speed
 
-The settings behind these times are in the note on the whole bench's time-out: `reltol=1e-3` with a 1 ps step in every bench, `xtrtol=7` in the deck with the engine, and the engine's 9-cycle hold and three cycles a bit.
+This machine is slower than the one on which the earlier CI runs landed. The same 6 ns mismatch deck (the first tails, Sparse 1.3) took 86 s here with 9 jobs running, against 0.7 to 0.9 minutes a job in the CI run on ba8be42, about 1.8 times longer. Scaled by that factor, the run above would take about 27 minutes and 210 CPU-minutes there, and its longest job about 17 minutes. On this machine CI misses its 40-minute aim by 9 minutes, and the band 1 whole jobs run 27 to 31 minutes, over the 20 CPU-minutes aimed for a job.
 
-## CI run on 49f2c9a
+## Where the time went
 
-The CI run of 2026-12-20 on a fresh clone of commit 49f2c9a (`.ci/run` with an empty HOME, 8 cores) took 58.6 minutes of wall time and 355 CPU-minutes, and ended with a failure (see below). For its first 9 minutes a whole job of a design run outside CI was still running on the same machine. The job times, read the same way, are given below.
+The whole circuit runs one job a band. The band 0 job ramps the supply, holds the first trial for the engine's ten cycles, searches band 0 at two cycles a bit and visits three vtune levels. The band 1 job changes band and bank at 54.5 ns, so the engine restarts, and then searches band 1. Each ends 10.5 ns after its visits start (90.5 ns and 112 ns), 2 ns or more after the slowest search ended in this run (85.6 ns in band 0, 109.7 ns in band 1 at ss_cold, where the engine saw band and bank on different edges and restarted twice).
 
-| Bench | Jobs in CI | Minutes a job |
-|---|---|---|
-| tuning | 3 | 1.1 to 1.3 |
-| fourth | 15 | 0.5 (the stopped ff_hot 96 GHz job) to 13.8 |
-| mismatch | 10 (tt) | 0.6 to 0.8 |
-| startup | 6 | 17.3 to 20.0 |
-| whole | 3 | 40.2 to 45.4 |
-| tail_step | 3 | 0.4 to 0.6 |
-| engine | 1 | under 0.1 |
-| flow | 1 | 2.7 |
-| hq_core tuning, extracted | 3 | 1.7 to 1.8 |
+These changes cut the cost a nanosecond or the nanoseconds simulated:
 
-The start-up bench now runs three starts a job (band 1, band 0 and noise alone), so its jobs take about three times as long as before. The whole jobs ran 40 to 45 minutes against 25 to 32 before, with the machine full for the whole run. The run took 58.6 minutes, under 60, but the fourth job at ff_hot and 96 GHz stopped after half a minute, and a run in which that job completes may take longer.
+| Change | Effect, measured here |
+|---|---|
+| KLU in place of Sparse 1.3 | the same time points, 11 % less time on the tuning deck (factor time from 16.8 s to 4.8 s) |
+| one bit switch for both tail DACs | 40 fewer PSP instances, which take about 60 % of the time; the mismatch deck ran in 58 s against 67 s with KLU on both |
+| no kit buffers on the engine's inputs and status outputs | 32 fewer PSP instances in the whole deck; the bench's own buffers still drive clk, rst_n, band and bank, and dec keeps its buffer as the comparator's load |
+| two cycles a bit and a ten-cycle hold | 20 ns less for each search, first decision still at 53.8 to 54.0 ns |
+| start-up records of 22 ns, start from noise once a corner | 110 ns a corner against 216 ns |
+| `chgtol=1e-13` in the start-up deck | a band 1 start at ss_cold in 151 s against 185 s, lock 0.03 ns later |
+| the fourth bench's tune and retune runs of 1.2 ns | 47 to 53 ns a job against 51.5 to 66.5 ns, on the engine's own timing |
 
-## CI run on ba8be42, drawn core
+The settings that did not help are worth keeping. `chgtol=1e-13` changes nothing once the tanks swing steadily, where the 1 ps step limit and the trapezoidal error set the step (the mismatch deck gave the same raw file), and it moved tuning_low by -0.06 % on the tuning deck, so it stays in the start-up deck only. A 1.5 ps or 2 ps step ran the mismatch deck only 6 to 9 % faster and moved p2 by 17 to 22 dB. PSP evaluation and its pow and exp calls take about 60 % of a whole job (perf on a running job), so the count of MOS instances sets the cost a nanosecond.
 
-From this commit every bench simulates the drawn core, extracted with its MOS fingers merged (note on the core layout, section 4.6), and the start-up bench records 36 ns a start instead of 52 ns. The CI run of 2026-12-20 on a fresh clone of commit ba8be42 (`.ci/run` with an empty HOME, 8 cores) took 57.9 minutes of wall time (3471 s) and exited 0. The two configurations ran side by side. The job times, read the same way as above, are given below.
+## make sim
 
-| Bench | Jobs in CI | Minutes a job | Start of the first job, min |
-|---|---|---|---|
-| tuning | 3 | 2.3 to 2.9 | 0.4 |
-| fourth | 13, and 2 folders of points that signoff merged with ff_hot's own | 8.7 to 15.3 | 0.4 |
-| mismatch | 10 (tt) | 0.7 to 0.9 | 12.1 |
-| whole | 3 | 33.1 to 34.1 | 14.7 |
-| startup | 6 | 12.2 to 17.1 | 28.5 |
-| tail_step | 3 | 0.4 to 0.5 | 44.5 |
-| engine | 1 | under 0.1 | 42.2 |
-| flow | 1 | 2.7 | 42.2 |
-
-signoff starts the jobs in the order of the rows, so the start-up jobs, whose row comes last of the transistor rows, begin about 28 minutes in; the last of them ended at 57.9 minutes. The run before it, on aa05fa5 with 52 ns start-up records, was stopped after 54 minutes with its last start-up jobs still running: two of its whole jobs had taken about 40 minutes and the third was still running, against the 45-minute time-out of that commit, and its first start-up job had taken about 26 minutes, against the default of 30. The time-outs are now 60 minutes for the whole bench and 45 for the start-up bench.
+`make sim` runs both whole jobs at tt side by side. In a run on this machine with 8 jobs running (`signoff sim` on the working tree of cd4060e, band 1 visits from 114.5 ns), they took 19.2 and 29.7 minutes. It has not been timed on an idle machine.
