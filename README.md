@@ -13,19 +13,19 @@ hasquad is a two-band quadrature LC source on IHP SG13G2 for a rotational-spectr
  |                                  |<------>  hq_output_inductor (2nd-harmonic traps)
  +--+-----------+----------+--------+
     | tail_i    | tail_q   | ip in qp qn (outer ends)
- +--v------+ +--v------+ +-v-----------+  det  +---------------+  dec  +--------+
- | hq_tail | | hq_tail | | hq_detector |------>| hq_comparator |------>| hq_cal |
- +--^------+ +--^------+ +-^-----------+  ref  +-------^-------+       +---+----+
-    |  vbn      |          |  vtarget                  | clk               |
- +--+-----------+---+      |                                               |
+ +--v-----------v------+ +-v-----------+  det  +---------------+  dec  +--------+
+ | hq_tail, I and Q    | | hq_detector |------>| hq_comparator |------>| hq_cal |
+ +--^------------------+ +-^-----------+  ref  +-------^-------+       +---+----+
+    |  vbn                 |  vtarget                  | clk               |
+ +--+---------------+      |                                               |
  | hq_bias  <- iref |------+                                               |
  +------------------+                                                      |
-    code[4:0] to both tails  <---------------------------------------------+
+    code[4:0] to the shared bit switches  <--------------------------------+
 ```
 
 ## Results
 
-The table below gives every row of the specification with its figures at the three corners. Every bench simulates the drawn core: hq_core as signoff extracts it from the layout (Magic, capacitance only), with its MOS fingers merged back into the drawn multi-finger devices by `layout/fingers.py`. The IP's tails, bias, detector and comparator are simulated from their schematics. tt is 1.2 V and 27 C, ss_cold is 1.08 V and -20 C with wcs passives and bipolars, and ff_hot is 1.32 V and 85 C with bcs. Every figure comes from the CI run of 2026-12-21 on a fresh clone of commit baf3903 (`.ci/run`, which calls `make check`). That run met every row that it measured and ended SIGNOFF FAIL only because `signoff/pending` still held the p4 row, under which nothing failed. Every row or item not met or not built is listed in `signoff/pending`.
+The table below gives every row of the specification with its figures at the three corners. Every bench simulates the drawn core: hq_core as signoff extracts it from the layout (Magic, capacitance only), with its MOS fingers merged back into the drawn multi-finger devices by `layout/fingers.py`. The IP's tails, bias, detector and comparator are simulated from their schematics. tt is 1.2 V and 27 C, ss_cold is 1.08 V and -20 C with wcs passives and bipolars, and ff_hot is 1.32 V and 85 C with bcs. Every figure comes from the CI run of 2026-12-21 on a fresh clone of commit baf3903 (`.ci/run`, which calls `make check`). That run met every row that it measured and ended SIGNOFF FAIL only because `signoff/pending` still held the p4 row, under which nothing failed. The CI run on a fresh clone of 63b1f74, with that row removed, gave the same figures to every printed digit and ended SIGNOFF OPEN on the two model rows, which are pending. Every row or item not met or not built is listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ Two commands do all the set-up on a fresh machine.
 | `make sim` | the main job: the whole circuit at typical, one job a band side by side, with the engine in d_cosim, printing the codes, the swing and the fourth harmonic (19.2 and 29.7 minutes on this project's 8-core machine with 8 jobs running; not timed on an idle machine) |
 | `make check` | the test command: builds everything from source, runs pytest, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` installs the Python packages of `requirements.txt` and a few Debian packages, then calls `make check`. On a fresh clone of baf3903 it took 48.9 minutes with 8 jobs at a time and 377 CPU-minutes in all; the note on the run budget gives every job's time.
+`.ci/run` installs the Python packages of `requirements.txt` and a few Debian packages, then calls `make check`. On a fresh clone of 63b1f74 it took 48.0 minutes with 8 jobs at a time and 376 CPU-minutes in all; the note on the run budget gives every job's time.
 
 ## Sign-off
 

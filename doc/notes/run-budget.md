@@ -17,7 +17,7 @@ The CI run of 2026-12-21 on a fresh clone of commit baf3903 (`.ci/run` with an e
 | flow | 1 | OpenROAD | 4.7 | 4.7 | 30 |
 | hq_core tuning | 3 | 2 x 4 ns | 2.4 to 3.2 | 8.5 | 30 |
 
-That is 377 CPU-minutes in all. signoff runs the fourth bench's two 1.32 V points at ff_hot as jobs of their own, although ff_hot's supply is 1.32 V already, so 15 fourth jobs ran where 13 are distinct.
+That is 377 CPU-minutes in all. The next CI run, on a fresh clone of 63b1f74 (the same benches, the p4 pending row removed and the whole time-out at 70 minutes), took 48.0 minutes (2879 s) and 376 CPU-minutes, exit 0. It gave the same figures to every printed digit and ended SIGNOFF OPEN on the two model rows alone, with hq_core at SIGNOFF PASS. Its jobs took 18.7 to 30.1 minutes (whole), 6.5 to 10.5 (startup) and 7.6 to 12.2 (fourth). signoff runs the fourth bench's two 1.32 V points at ff_hot as jobs of their own, although ff_hot's supply is 1.32 V already, so 15 fourth jobs ran where 13 are distinct.
 
 ## Machine speed
 
