@@ -11,6 +11,7 @@ all: build
 
 include mk/engine.mk
 include mk/layout.mk
+include mk/mismatch.mk
 
 # ------------------------------------------------------------------------------
 # Build

@@ -25,7 +25,7 @@ vss   vss   0    0
 * hq_bias on its own supply source, so each block's current is read apart
 vddb  vddb  0    pwl(0 0  2n {vdd})
 iref  vddb  iref pwl(0 0  2n 50u)
-xbias  vddb  vss  iref  vbn  vbd  hq_bias
+xbias  vddb  vss  iref  vddb  vbn  vbd  hq_bias
 
 * Offset and trip read back by the analysis
 vofs  ofs   0    {offset_v}

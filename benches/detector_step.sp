@@ -21,7 +21,7 @@ vdd   vdd   0    pwl(0 0  2n {vdd})
 vss   vss   0    0
 vddb  vddb  0    pwl(0 0  2n {vdd})
 iref  vddb  iref pwl(0 0  2n 50u)
-xbias  vddb  vss  iref  vbn  vbd  hq_bias
+xbias  vddb  vss  iref  vddb  vbn  vbd  hq_bias
 
 vtg   vtgs  0    pwl(0 0  2n {vdd + trip - offset_v})
 rtg   vtgs  vtarget  1k

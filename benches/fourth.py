@@ -50,6 +50,7 @@ TUNE_RUNS         = 5
 RETUNE_RUNS       = 4
 MEASURE_SETTLE_NS = 2.0
 WINDOW_NS         = 1.5
+NEIGHBOUR_NS      = 0.5
 TOLERANCE_PCT     = 0.2
 NEAR_PCT          = 0.4
 NOMINAL_CODE      = 16
@@ -355,6 +356,11 @@ def check_lock(columns, start, evaluation, settle):
 # Retune at the searched code and measurement
 # ------------------------------------------------------------------------------
 
+def neighbour_codes(code):
+    """Codes one step above and below code, within the DAC's range."""
+    return [neighbour for neighbour in (code + 1, code - 1) if 0 <= neighbour <= 31]
+
+
 def measure_run(env, band, bank, code, vtune, target_ghz, index):
     stop_ns = MEASURE_SETTLE_NS + WINDOW_NS
     control = "\n".join([f"save {MEASURE_SAVED}", f"tran 1p {stop_ns}n", f"write measure{index}.raw"])
@@ -363,6 +369,27 @@ def measure_run(env, band, bank, code, vtune, target_ghz, index):
                               control, raw=f"measure{index}.raw")
     start, stop = MEASURE_SETTLE_NS * 1e-9, stop_ns * 1e-9
     return columns, figures.operating_point(columns, start, stop), (start, stop)
+
+
+def neighbour_swings(env, band, bank, code, vtune, target_ghz):
+    """Swing at each code one step from code, each from its own kick.
+
+    A code step inside a running oscillator left ngspice short of
+    convergence at ss_cold and stopped the tank, so each neighbour starts
+    as the measurement does and is read over the end of the same settling.
+    """
+    stop_ns = MEASURE_SETTLE_NS + NEIGHBOUR_NS
+    swings = {}
+    for neighbour in neighbour_codes(code):
+        name = f"neighbour{neighbour}"
+        control = "\n".join([f"save {TANKS} v(out)", f"tran 1p {stop_ns}n",
+                             f"write {name}.raw"])
+        _, columns = spicerun.run(name, f"swing at code {neighbour}", env,
+                                  body(env["vdd"], band, bank, neighbour, vtune, target_ghz),
+                                  control, raw=f"{name}.raw")
+        swings[neighbour] = figures.operating_point(columns, MEASURE_SETTLE_NS * 1e-9,
+                                                    stop_ns * 1e-9)["swing_v"]
+    return swings
 
 
 def retune(env, band, bank, code, target_ghz, searched, gain):
@@ -455,6 +482,7 @@ def main():
     vce_max, emitter_min = stress(columns, start, stop)
     gate_max = gate_stress(columns, start, stop)
     fout_actual = 4 * point["f_ghz"]
+    neighbours = neighbour_swings(env, band, bank, code, vtune, target)
 
     print(f"p4_dbm = {point['p4_dbm']:.3f}")
     print(f"iq_error_deg = {point['iq_error_deg']:.3f}")
@@ -466,6 +494,11 @@ def main():
         print(f"{group}_gate_max_v = {value:.4f}")
     print(f"fout_actual_ghz = {fout_actual:.3f}")
     print(f"swing_v = {point['swing_v']:.4f}")
+    print(f"swing_error_pct = {abs(figures.swing_error_pct(point['swing_v'])):.3f}")
+    for neighbour, swing in neighbours.items():
+        side = "up" if neighbour > code else "down"
+        print(f"swing_{side}_v = {swing:.4f}")
+        print(f"swing_{side}_error_pct = {figures.swing_error_pct(swing):.3f}")
     print(f"band = {band}")
     print(f"bank = {bank}")
     print(f"vtune_v = {vtune:.4f}")

@@ -3,9 +3,9 @@
 * mismatch.sp   Second and sixth harmonics against the fourth
 * ==============================================================================
 
-.param vtune_v = 0.39  clk_delay = 0.5n
+.param vtune_v = 0.6824  clk_delay = 0.5n
 .param band = 0  bank2 = 0  bank1 = 0  bank0 = 0
-.param code4 = 0  code3 = 1  code2 = 0  code1 = 0  code0 = 0
+.param code4 = 0  code3 = 1  code2 = 1  code1 = 1  code0 = 0
 
 Vdd   vdd  0  {vdd}
 .include benches/include/io.inc

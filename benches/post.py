@@ -22,9 +22,27 @@ def last_window(columns, length=WINDOW):
     return figures.operating_point(columns, stop - length, stop)
 
 
+# measured runs of benches/include/tuning.inc at the calibrated code: 2.5 ns
+# at a 0.5 ps step, read over the last nanosecond
+TUNING_STOP = 2.5e-9
+TUNING_STEP = 0.5e-12
+TUNING_WINDOW = 1.0e-9
+
+
+def tuning_point(columns):
+    """Operating point of one band-edge record; a scout or a coarser record fails."""
+    time = columns["time"]
+    if time[-1] < TUNING_STOP * 0.999:
+        raise MeasureError(f"record ends at {time[-1] * 1e9:.3f} ns, before {TUNING_STOP * 1e9:.1f} ns")
+    step = np.max(np.diff(time[time >= time[-1] - TUNING_WINDOW]))
+    if step > TUNING_STEP * 1.001:
+        raise MeasureError(f"step of {step * 1e12:.3f} ps in the window, above {TUNING_STEP * 1e12:.1f} ps")
+    return last_window(columns, TUNING_WINDOW)
+
+
 def tuning(folder):
-    low = last_window(read_raw(folder / "tune_low.raw"))
-    high = last_window(read_raw(folder / "tune_high.raw"))
+    low = tuning_point(read_raw(folder / "tune_low.raw"))
+    high = tuning_point(read_raw(folder / "tune_high.raw"))
     print(f"f_low_ghz = {low['f_ghz']:.4f}")
     print(f"f_high_ghz = {high['f_ghz']:.4f}")
     print(f"swing_low_v = {low['swing_v']:.4f}")

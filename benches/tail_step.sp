@@ -11,7 +11,8 @@ vdd   vdd   0    {vdd}
 vss   vss   0    0
 iref  vdd   iref dc 50u
 
-xbias  vdd  vss  iref  vbn  vbd  hq_bias
+* band high: band 1, the full scale, where the code steps are largest
+xbias  vdd  vss  iref  vdd  vbn  vbd  hq_bias
 
 * ------------------------------------------------------------------------------
 * Code

@@ -2,7 +2,7 @@
 * hq_bias.spice   Tail and detector bias from the reference current
 * ==============================================================================
 
-.subckt hq_bias vdd vss iref vbn vbd
+.subckt hq_bias vdd vss iref band vbn vbd
 
 * ------------------------------------------------------------------------------
 * Reference
@@ -28,6 +28,22 @@ xcg   vdd   pg    cap_cmim  w=28u   l=28u
 * 1.5 mA because 1 mA left the code step 1 % short after one cycle at ss_cold.
 xpv   vbn   pg    vdd  vdd  sg13_lv_pmos  w=300u  l=0.5u  ng=60  as=90p    ad=90p    ps=360u  pd=360u
 xmd   vbn   vbn   vss  vss  sg13_lv_nmos  w=60u   l=0.13u ng=12  as=18p    ad=18p    ps=127u  pd=127u
+
+* ------------------------------------------------------------------------------
+* Full scale that follows the band
+* ------------------------------------------------------------------------------
+* Band 0 needs about half of band 1's tail current for the same swing, so in
+* band 0 a second diode, a copy of xmd, shares the 1.5 mA leg and halves the
+* DAC's full scale. Band 0 then calibrates near code 14 with steps of about
+* 3 % of swing, and band 1 keeps all of its headroom. The gate of xmh stays
+* on vbn in both bands, so a band change moves no gate charge; only its drain
+* is switched. xsh drops about 40 mV at 0.75 mA, which leaves xmh in
+* saturation. A band change moves vbn within a fraction of a nanosecond
+* (16 mS of each diode into the DAC gates), far inside the engine's restart.
+xmh   vbh   vbn   vss  vss  sg13_lv_nmos  w=60u   l=0.13u ng=12  as=18p    ad=18p    ps=127u  pd=127u
+xsh   vbn   bandb vbh  vss  sg13_lv_nmos  w=40u   l=0.13u ng=8   as=12p    ad=12p    ps=86u   pd=86u
+xbip  bandb band  vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u ng=1   as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+xbin  bandb band  vss  vss  sg13_lv_nmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * Small on purpose. The gates of the bits already on hold most of the charge,
 * and a larger reservoir only slows the recovery through xmd (about 16 mS), so

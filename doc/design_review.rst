@@ -7,8 +7,8 @@ on the kit's model cards, with no circuit simulated. A second reading of the
 plan and the specification found three more cases (S1 to S3). The first whole
 circuit was then reviewed as built, from its netlists, benches and notes and
 from short single-bench runs, which found DR11 to DR18, and the drawn core
-was reviewed from a CI run's waveforms, which found DR19 to DR23 (DR19 to DR22
-are not yet taken into the design). The table below keeps
+was reviewed from a CI run's waveforms, which found DR19 to DR23. The table
+below keeps
 each failing case, its severity, the fix taken into the design or the reason
 for none, and the test or run that covers it.
 
@@ -75,11 +75,12 @@ for none, and the test or run that covers it.
      - Without a coupling phase shift both quadrature senses can lock, and a
        corner that lands in the other sense reads about 180 degrees.
      - loses I/Q phase
-     - Not fixed. The ring order and source inductors do not select the
-       sense. Band 0 turns to I leading on its own, but both senses are
-       stable at the top of band 1, and three recorded attempts at a
-       selecting element failed. The start-up bench runs from both senses.
-     - ``startup`` at ``kick`` of 1 and -1, in band 0 only
+     - The ring order and source inductors do not select the sense, and
+       three recorded attempts at a selecting element in the coupling
+       network failed. The base resistors of DR13 select I leading in both
+       bands: a start with Q leading turns to I leading within 1 ns.
+     - ``startup`` at ``kick`` of 1 and -1, in band 1, bank 1 and band 0,
+       bank 6, at three corners
    * - DR8
      - The run budget contradicted its own rate (170 to 340 CPU minutes).
      - degrades margin
@@ -197,17 +198,59 @@ for none, and the test or run that covers it.
      - The detector offset was fitted from static settings, not in the whole
        circuit.
      - small
-     - Kept at 0.098 V and judged in the whole circuit, where both bands'
-       swings after calibration lie within 4.5 % of the target at every
-       corner. The first circuit railed band 1 at code 31 at ff_hot, with
-       its swing peaking near 1.27 V below the trip. With the base resistors
-       of DR13 band 1 needs less current, and the fourth bench calibrates
-       the 108 GHz point at ff_hot to code 18. On the drawn core (CI run on
-       ba8be42) the whole circuit's swing errors are 5.1, 0.5 and 2.8 % at
-       tt, ss_cold and ff_hot, but the fourth bench at 96 GHz ends 9.6 to
-       11.5 % under the target, one code under the trip, and p4 is 0.2 dB
-       short at ss_cold; the offset has not been refitted on the drawn core.
-     - ``whole`` swing rows at three corners
+     - First kept at 0.098 V and judged in the whole circuit. On the drawn
+       core the fourth bench at 96 GHz ended 9.6 to 11.5 % under the target,
+       one coarse code under the trip (DR19). After DR19's fix the offset
+       was refitted on the fourth bench with the drawn core at tt, ss_cold
+       and ff_hot, from the swings at the calibrated code and one code above
+       it, to 0.090 V (note on band 0 on fine codes).
+     - ``whole`` swing rows and own row ``fourth_swing`` at three corners
+   * - DR19
+     - The DAC's full scale was sized for band 1 at ss_cold, so band 0
+       calibrated on codes 6 to 12, where a code moves the swing by 5 to
+       7 % and p4 by 1.6 to 3 dB. At 96 GHz the fourth bench ended about
+       10 % under the target at every corner (-27.80 dBm at ss_cold, CI run
+       on baf3903), one coarse code under a trip set half of a 3.2 % step
+       high.
+     - loses p4 and swing margin
+     - The full scale follows the band: in band 0 a switched copy of the
+       bias diode halves the DAC current, so 96 GHz calibrates on codes 13
+       to 15 and band 1 keeps its headroom. The detector offset was refitted
+       on the drawn core at the three corners, from the swings at the
+       calibrated code and one code above it, from 0.098 to 0.090 V (note on
+       band 0 on fine codes).
+     - ``fourth`` at every point, printing the code and the swing one code
+       either side; own row ``fourth_swing``
+   * - DR20
+     - The vce row runs the fourth bench at 1.32 V and each job printed p4,
+       which no row judged; at ss_cold the 84 GHz point gave -34.45 dBm at
+       code 7 (CI run on baf3903).
+     - loses p4 inside the supply range
+     - Own row ``p4_high_supply`` on the vce row's jobs. With DR19's fix the
+       point calibrates code 17 at ss_cold and gives -24.88 dBm (working
+       tree, offset 0.098 V).
+     - own row ``p4_high_supply`` at three corners
+   * - DR21
+     - The spurs row runs at the 96 GHz setting only, where the output traps
+       sit.
+     - holds; I/Q spread noted
+     - None needed for the row. The mismatch deck at the fourth bench's 84
+       and 108 GHz settings, ten fixed seeds at tt, is the make target
+       ``mismatch-ends`` outside CI. On the band-following full scale it
+       gave 26.4 dB at worst at 84 GHz and 35.7 dB at 108 GHz, with the I/Q
+       error within -3.4 to +2.6 degrees (note on the mismatch
+       contributions).
+     - ``make mismatch-ends``
+   * - DR22
+     - The tuning bench held code 20, which swings 1.46 to 1.64 V at the
+       band edges, while the engine calibrates lower codes that raise the
+       frequency, and a 1 ps step read the frequency 0.18 % low. Both made
+       tuning_low optimistic.
+     - degrades tuning margin
+     - Each band edge is read at the largest code whose swing stays at or
+       below the trip, found by short scout runs, and its frequency at a
+       0.5 ps step (note on the band-edge code). Crossing (d) was rerun.
+     - ``tuning`` rows, both configurations; crossing (d)
    * - DR23
      - Verification did not fit the machines. On a fresh clone of 09f7e2c
        on another machine of the same kind, the three whole jobs ran past

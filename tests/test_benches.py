@@ -89,6 +89,55 @@ def test_busy_falls_without_a_fall_is_empty():
 
 
 # ------------------------------------------------------------------------------
+# Tuning post
+# ------------------------------------------------------------------------------
+
+def tuning_record(frequency, stop, step, swing=1.3):
+    """Band-edge record of a settled oscillator at a fixed step."""
+    time = np.arange(0.0, stop + step / 2, step)
+    wave = swing / 2 * np.cos(2 * np.pi * frequency * time)
+    columns = {"time": time, "v(xdut.cmb)": np.full_like(time, 0.9), "v(out)": 0.02 * wave}
+    for tank, lag in (("i", 0.0), ("q", np.pi / 2)):
+        shifted = swing / 2 * np.cos(2 * np.pi * frequency * time - lag)
+        columns[f"v(xdut.{tank}p)"] = 1.2 + shifted
+        columns[f"v(xdut.{tank}n)"] = 1.2 - shifted
+    return columns
+
+
+def tuning_records(monkeypatch, stop=2.5e-9, step=0.5e-12):
+    records = {"tune_low.raw": tuning_record(20.5e9, stop, step, swing=1.29),
+               "tune_high.raw": tuning_record(28.8e9, stop, step, swing=1.31)}
+    monkeypatch.setattr(post, "read_raw", lambda path: records[Path(path).name])
+
+
+def test_tuning_prints_both_edges(monkeypatch, capsys):
+    tuning_records(monkeypatch)
+    post.tuning(Path("."))
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["f_low_ghz"]) == pytest.approx(20.5, abs=1e-3)
+    assert float(lines["f_high_ghz"]) == pytest.approx(28.8, abs=1e-3)
+    assert float(lines["swing_low_v"]) == pytest.approx(1.29, abs=1e-3)
+    assert float(lines["swing_high_v"]) == pytest.approx(1.31, abs=1e-3)
+
+
+def test_tuning_refuses_a_scout_record(monkeypatch):
+    tuning_records(monkeypatch, stop=2.0e-9, step=2e-12)
+    with pytest.raises(MeasureError, match="record ends"):
+        post.tuning(Path("."))
+
+
+def test_tuning_refuses_a_coarser_step(monkeypatch):
+    tuning_records(monkeypatch, step=1e-12)
+    with pytest.raises(MeasureError, match="step"):
+        post.tuning(Path("."))
+
+
+def test_tuning_fails_on_a_missing_record(tmp_path):
+    with pytest.raises(RawFileError):
+        post.tuning(tmp_path)
+
+
+# ------------------------------------------------------------------------------
 # Start-up post
 # ------------------------------------------------------------------------------
 

@@ -533,3 +533,37 @@ DEVICES = ["XVip", "XVin", "XVqp", "XVqn", "XK1", "XK2", "XK3", "XK4"]
 def test_gate_terminals_follow_the_core(name, terminals):
     drain, gate, source = core_device(name)
     assert terminals[1:] == tuple(bench_node(net) for net in (gate, drain, source))
+
+
+# ------------------------------------------------------------------------------
+# Steps to the neighbouring codes
+# ------------------------------------------------------------------------------
+
+def test_neighbours_stay_in_the_dac_range():
+    assert fourth.neighbour_codes(14) == [15, 13]
+    assert fourth.neighbour_codes(31) == [30]
+    assert fourth.neighbour_codes(0) == [1]
+
+
+def test_neighbours_start_from_their_own_kicks(monkeypatch):
+    runs = []
+
+    def run(name, title, env, body, control, raw=None):
+        runs.append((name, body, control))
+        time = np.linspace(0, 2.5e-9, 2501)
+        code = sum(int(body.split(f"code{bit}=")[1][0]) << bit for bit in range(5))
+        swing = 1.0 + 0.02 * code
+        columns = {"time": time, "v(xdut.ip)": 1.2 + swing / 2 * np.sin(2 * np.pi * 24e9 * time),
+                   "v(xdut.in)": 1.2 - swing / 2 * np.sin(2 * np.pi * 24e9 * time),
+                   "v(xdut.qp)": 1.2 + swing / 2 * np.cos(2 * np.pi * 24e9 * time),
+                   "v(xdut.qn)": 1.2 - swing / 2 * np.cos(2 * np.pi * 24e9 * time),
+                   "v(out)": 0.01 * np.sin(2 * np.pi * 96e9 * time)}
+        return "", columns
+
+    monkeypatch.setattr(fourth.spicerun, "run", run)
+    swings = fourth.neighbour_swings(ENV, 0, 0, 14, 0.7, 24.0)
+    assert list(swings) == [15, 13]
+    assert [name for name, _, _ in runs] == ["neighbour15", "neighbour13"]
+    assert all("tran 1p 2.5n" in control for _, _, control in runs)
+    assert swings[15] == pytest.approx(1.30, rel=1e-3)
+    assert swings[13] == pytest.approx(1.26, rel=1e-3)

@@ -28,7 +28,7 @@ xlo    trap out shunt hq_output_inductor
 * ------------------------------------------------------------------------------
 
 xtail   vdd vss tail_i tail_q vbn code4 code3 code2 code1 code0 hq_tail
-xbias   vdd vss iref vbn vbd hq_bias
+xbias   vdd vss iref band vbn vbd hq_bias
 
 * ------------------------------------------------------------------------------
 * Amplitude detection

@@ -9,12 +9,14 @@
 * ------------------------------------------------------------------------------
 * Calibration references
 * ------------------------------------------------------------------------------
-* The offset was set once, at tt in the whole circuit, where the end's peak
-* above VDD is 4.6 to 8.8 % short of its fundamental (note on the detector
-* offset). It is the same at every corner.
+* The end's peak above VDD is 4.6 to 8.8 % short of its fundamental, so the
+* trip reference sits below the trip amplitude by one offset for every
+* corner. It was fitted on the fourth bench with the drawn core at tt,
+* ss_cold and ff_hot, from the swings at the calibrated code and one code
+* above it (note on the detector offset).
 
 .include benches/include/target.inc
-.param target_offset = 0.098
+.param target_offset = 0.090
 
 Edl      vdl   0      vdd 0  1
 Biref    vdd   iref   I = 50u * min(1, max(0, v(vdd) / {vdd}))

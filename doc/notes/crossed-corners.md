@@ -110,6 +110,10 @@ Crossing (d), slow MOS at 1.08 V and 27 C with bcs passives and bipolars, gave t
 | detector | amp_error_pct, % |  | -0.83 | -0.13 | no |
 | tuning | f_low_ghz, GHz | at most 21.0 (tuning_low) | 20.822 | 19.887 | yes |
 | tuning | f_high_ghz, GHz | at least 27.0 (tuning_high) | 29.600 | 28.755 | yes |
+| tuning, calibrated code | f_low_ghz, GHz | at most 21.0 (tuning_low) | **21.173** | 20.284 | yes |
+| tuning, calibrated code | f_high_ghz, GHz | at least 27.0 (tuning_high) | 29.931 | 29.304 | yes |
+| tuning, calibrated code | code_low, code_high | | 22, 13 | 21, 11 | yes |
+| tuning, calibrated code | swing_low_v, swing_high_v, V | at most 1.321 (trip) | 1.306, 1.302 | 1.316, 1.274 | yes |
 | core_osc | swing_v, V |  | 1.422 | 1.292 | yes |
 | core_osc | p4_dbm, dBm |  | -20.36 | -21.33 | yes |
 | core_osc | iq_error_deg, deg |  | 0.007 | -0.005 | yes |
@@ -118,6 +122,8 @@ Crossing (d), slow MOS at 1.08 V and 27 C with bcs passives and bipolars, gave t
 | coupling_cell | injection_ratio |  | 0.338 | 0.326 | no |
 | coupling_cell | cmb_v, V |  | 0.835 | 0.960 | no |
 | startup | lock_ns, ns | at most 50 (startup, kick 1) | 13.91 | 12.67 | yes |
+
+The rows marked calibrated code come from the working tree after the band-following full scale. On that tree the tuning bench reads each band edge at the code that meets the swing target and at a 0.5 ps step (note on band edges at the calibrated code). The rows were made by the same method, from the run.sp and cells.spice that `signoff sim signoff/hasquad.toml tuning` built (schematic blocks with the extracted core), and their tt column is that run at tt. tuning_low misses by 0.17 GHz. On the same tree the former deck, at code 20 and 1 ps, gave 21.127 and 29.561 GHz with swings of 1.233 and 1.556 V, against 20.963 GHz and 1.617 V at the band 0 edge in the third pass below. The calibrated code and the finer step therefore add 0.046 GHz to the low end, and the rest came with the tree's changes since the third pass.
 
 ## Findings
 
@@ -192,3 +198,9 @@ Both rows are met at the four crossings. The low end keeps 0.04 GHz at (d), whic
 The start-up deck of the CI run on ba8be42 (kick 1, 36 ns a start) was then run by hand on the drawn core at crossing (a), with the same header. Band 1 locked at 18.30 ns with a final I/Q error of 1.18 degree, band 0 at 15.80 ns (0.31 degree), and the start from noise alone in band 1 at 18.08 ns (1.19 degree), all with I leading. The kick -1 start was not run there, the other crossings were not rerun with this deck, and the fourth and whole benches were not run at the crossings on the drawn core.
 
 What failed in the third pass, in short: on the final drawn core the tuning deck met both rows at the four crossings and the start at (a) locked in both bands; on the drawn core before the larger Cc the low end missed at (b) and (d), by 0.003 and 0.175 GHz.
+
+## Fourth pass at the calibrated code
+
+After band 0 moved to fine codes, the tuning deck reads each band edge at the code that the engine keeps and at a 0.5 ps step (note on band edges at the calibrated code). Crossing (d) was rerun with that deck (table in section (d)). tuning_low misses there: 21.173 GHz against 21.0 GHz at code 22, with 1.306 V of swing. The earlier pass met it at 20.963 GHz only because code 20 then drove the band 0 edge to 1.617 V, and the larger swing lowers the frequency. The miss is not mended. It needs more band 0 capacitance in the drawn core, which moves every band 0 setting and the overlap with band 1, and is left to a change of the core. The locked corners keep tuning_low with 0.30 GHz of margin at ff_hot.
+
+What failed over the four passes, in short: p4 and iq_phase in band 1 at crossing (a) on the schematic (code 31 railed, -34.85 dBm), the comparator at 0.70 V common mode at every 1.08 V crossing (outside the detector's range), and tuning_low at crossing (d) at the calibrated code (21.173 GHz). The p4 miss at 1.32 V with ss_cold's models is now held by the own row p4_high_supply and met.

@@ -71,6 +71,65 @@ The next table compares attempt 1 with the figures of the README's results table
 
 The fourth bench chose band 0, bank 0 and code 8, the setting of the mismatch bench, with vtune at 0.760 V in place of 0.82 V because the split pairs lower the frequency by 0.3 %.
 
-## 4. Open points
+## 4. Band ends
+
+The spurs row runs the mismatch bench at the 96 GHz setting only, where the output traps sit on the 2nd harmonic. `make mismatch-ends` runs the same deck at the 84 and 108 GHz settings of the fourth bench, outside CI: `make check` does not reach it. Each setting is one `signoff sim signoff/hasquad.toml mismatch --corner tt` with `--at` entries that set the deck's band, bank, code and vtune parameters, so the ten samples and their seeds are those of the spurs row. The target prints each sample's figures and writes the runs into build/mismatch-ends/.
+
+The two runs of the target are these, one after the other, each with three jobs at a time:
+
+    signoff sim signoff/hasquad.toml mismatch --corner tt -j 3 --out build/mismatch-ends/f84 \
+        --at band=0 --at bank2=1 --at bank1=1 --at bank0=0 --at vtune_v=0.4605 \
+        --at code4=1 --at code3=0 --at code2=1 --at code1=0 --at code0=0
+    signoff sim signoff/hasquad.toml mismatch --corner tt -j 3 --out build/mismatch-ends/f108 \
+        --at band=1 --at bank2=0 --at bank1=0 --at bank0=1 --at vtune_v=0.4664 \
+        --at code4=0 --at code3=1 --at code2=1 --at code1=1 --at code0=1
+
+The settings are those that the fourth bench calibrated at tt on the working tree of 5a8605a with the DAC full scale that follows the band, with the blocks as schematics and the extracted core:
+
+| Setting | Band | Bank | vtune (V) | Code |
+|---|---|---|---|---|
+| 84 GHz | 0 | 6 | 0.4605 | 20 (10100) |
+| 108 GHz | 1 | 1 | 0.4664 | 15 (01111) |
+
+The run of 2026-12-21 (`make mismatch-ends`, same working tree, blocks as schematics with the extracted core, on a machine shared with other work) met the spurs row in all ten samples at both settings. The 84 GHz setting took 278 s and the 108 GHz setting 361 s. At 84 GHz the worst sample keeps 26.432 dB, 11.4 dB above the limit of 15 dB. The 2nd and 6th harmonics limit five samples each, and the two worst samples are the two with the largest I/Q error. At 108 GHz the worst sample keeps 35.735 dB and has the largest I/Q error, and the 2nd harmonic limits six samples. The fundamental lay between 20.966 and 21.025 GHz at the 84 GHz setting and between 26.956 and 27.035 GHz at the 108 GHz setting.
+
+The next table gives the samples at 84 GHz. Limited by names the harmonic nearer the 4th, which sets the rejection.
+
+| Sample | h26_rejection_db | Limited by | iq_error_deg | p4_dbm |
+|---|---|---|---|---|
+| 1 | 28.259 | 6th | -3.354 | -22.019 |
+| 2 | 35.576 | 2nd | 1.238 | -22.757 |
+| 3 | 37.642 | 6th | -0.629 | -22.086 |
+| 4 | 35.102 | 6th | 1.210 | -23.797 |
+| 5 | 33.812 | 2nd | -1.626 | -22.595 |
+| 6 | 30.265 | 2nd | 2.586 | -21.654 |
+| 7 | 29.275 | 2nd | 2.391 | -23.463 |
+| 8 | 26.432 | 6th | -3.201 | -22.802 |
+| 9 | 37.386 | 2nd | 0.661 | -23.875 |
+| 10 | 33.624 | 6th | 1.740 | -22.726 |
+
+The next table gives the samples at 108 GHz.
+
+| Sample | h26_rejection_db | Limited by | iq_error_deg | p4_dbm |
+|---|---|---|---|---|
+| 1 | 35.735 | 2nd | -3.106 | -20.723 |
+| 2 | 42.920 | 2nd | 1.155 | -21.039 |
+| 3 | 44.445 | 6th | 1.151 | -21.248 |
+| 4 | 38.072 | 6th | 1.866 | -22.424 |
+| 5 | 48.275 | 2nd | -0.635 | -21.504 |
+| 6 | 41.200 | 2nd | 1.502 | -20.768 |
+| 7 | 40.353 | 2nd | 1.285 | -22.118 |
+| 8 | 60.328 | 6th | 0.055 | -21.910 |
+| 9 | 43.443 | 2nd | 0.738 | -22.383 |
+| 10 | 47.660 | 6th | 0.699 | -21.888 |
+
+The next table sums up both settings against the spurs row. Sigma is over the ten samples.
+
+| Setting | Samples met | Worst (dB) | Best (dB) | I/Q error range (deg) | I/Q error sigma (deg) | p4 range (dBm) |
+|---|---|---|---|---|---|---|
+| 84 GHz | 10 of 10 | 26.432 (sample 8, 6th) | 37.642 | -3.354 to 2.586 | 2.19 | -23.875 to -21.654 |
+| 108 GHz | 10 of 10 | 35.735 (sample 1, 2nd) | 60.328 | -3.106 to 1.866 | 1.45 | -22.424 to -20.723 |
+
+## 5. Open points
 
 The tail DAC bits stay the largest source of I/Q error. Each bit is one instance at L = 0.13 um, so it takes the kit's full 2 nm length draw. Splitting each bit into separate instances, or a longer channel, would shrink the I/Q error at its source and give the 6th harmonic more margin.
