@@ -237,9 +237,10 @@ for none, and the test or run that covers it.
      - None needed for the row. The mismatch deck at the fourth bench's 84
        and 108 GHz settings, ten fixed seeds at tt, is the make target
        ``mismatch-ends`` outside CI. On the band-following full scale it
-       gave 26.4 dB at worst at 84 GHz and 35.7 dB at 108 GHz, with the I/Q
-       error within -3.4 to +2.6 degrees (note on the mismatch
-       contributions).
+       gave 26.4 dB at worst at 84 GHz (code 20, I/Q error -3.4 to +2.6
+       degrees) and 30.8 dB at 108 GHz (code 16, -5.8 to +4.4 degrees,
+       where the MSB device alone carries each tail), so the band 1 spread
+       remains (note on the mismatch contributions).
      - ``make mismatch-ends``
    * - DR22
      - The tuning bench held code 20, which swings 1.46 to 1.64 V at the

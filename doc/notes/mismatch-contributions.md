@@ -81,15 +81,15 @@ The two runs of the target are these, one after the other, each with three jobs 
         --at band=0 --at bank2=1 --at bank1=1 --at bank0=0 --at vtune_v=0.4605 \
         --at code4=1 --at code3=0 --at code2=1 --at code1=0 --at code0=0
     signoff sim signoff/hasquad.toml mismatch --corner tt -j 3 --out build/mismatch-ends/f108 \
-        --at band=1 --at bank2=0 --at bank1=0 --at bank0=1 --at vtune_v=0.4664 \
-        --at code4=0 --at code3=1 --at code2=1 --at code1=1 --at code0=1
+        --at band=1 --at bank2=0 --at bank1=0 --at bank0=1 --at vtune_v=0.4742 \
+        --at code4=1 --at code3=0 --at code2=0 --at code1=0 --at code0=0
 
-The settings are those that the fourth bench calibrated at tt on the working tree of 5a8605a with the DAC full scale that follows the band, with the blocks as schematics and the extracted core:
+The first run used the settings that the fourth bench calibrated at tt on the working tree of 5a8605a with the DAC full scale that follows the band and the former detector offset of 0.098 V, with the blocks as schematics and the extracted core. The 108 GHz setting of the target has since moved to code 16 (below):
 
 | Setting | Band | Bank | vtune (V) | Code |
 |---|---|---|---|---|
 | 84 GHz | 0 | 6 | 0.4605 | 20 (10100) |
-| 108 GHz | 1 | 1 | 0.4664 | 15 (01111) |
+| 108 GHz, first run | 1 | 1 | 0.4664 | 15 (01111) |
 
 The run of 2026-12-21 (`make mismatch-ends`, same working tree, blocks as schematics with the extracted core, on a machine shared with other work) met the spurs row in all ten samples at both settings. The 84 GHz setting took 278 s and the 108 GHz setting 361 s. At 84 GHz the worst sample keeps 26.432 dB, 11.4 dB above the limit of 15 dB. The 2nd and 6th harmonics limit five samples each, and the two worst samples are the two with the largest I/Q error. At 108 GHz the worst sample keeps 35.735 dB and has the largest I/Q error, and the 2nd harmonic limits six samples. The fundamental lay between 20.966 and 21.025 GHz at the 84 GHz setting and between 26.956 and 27.035 GHz at the 108 GHz setting.
 
@@ -129,6 +129,21 @@ The next table sums up both settings against the spurs row. Sigma is over the te
 |---|---|---|---|---|---|---|
 | 84 GHz | 10 of 10 | 26.432 (sample 8, 6th) | 37.642 | -3.354 to 2.586 | 2.19 | -23.875 to -21.654 |
 | 108 GHz | 10 of 10 | 35.735 (sample 1, 2nd) | 60.328 | -3.106 to 1.866 | 1.45 | -22.424 to -20.723 |
+
+With the detector offset refitted to 0.090 V, the fourth bench at tt calibrates the 108 GHz point on code 16 (10000) at vtune 0.4742 V, and the target now holds that setting. Its run (`signoff sim signoff/hasquad.toml mismatch --corner tt -j 3` with those `--at` entries, the committed tree of the band-following full scale, blocks as schematics with the extracted core) met the spurs row in all ten samples, with 30.791 dB at worst. On code 16 the MSB device alone carries each tail, so its length draw sets the I/Q error, which spread over -5.788 to +4.402 degrees, against -3.106 to +1.866 degrees on code 15, where four devices share the current. The next table gives its samples.
+
+| Sample | h26_rejection_db | p2_dbm | p6_dbm | iq_error_deg | p4_dbm |
+|---|---|---|---|---|---|
+| 1 | 30.791 | -50.526 | -51.173 | -5.788 | -19.735 |
+| 2 | 37.148 | -57.301 | -57.283 | 2.492 | -20.136 |
+| 3 | 41.866 | -62.482 | -61.412 | -1.211 | -19.547 |
+| 4 | 41.077 | -61.649 | -63.542 | 1.515 | -20.572 |
+| 5 | 36.926 | -57.503 | -57.348 | -2.453 | -20.422 |
+| 6 | 34.525 | -54.101 | -57.150 | 3.648 | -19.577 |
+| 7 | 31.271 | -52.409 | -55.500 | 4.402 | -21.138 |
+| 8 | 31.562 | -52.795 | -52.111 | -4.355 | -20.549 |
+| 9 | 39.644 | -60.577 | -68.646 | 1.437 | -20.933 |
+| 10 | 35.730 | -56.002 | -57.335 | 3.275 | -20.271 |
 
 ## 5. Open points
 
