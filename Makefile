@@ -5,13 +5,14 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test check signoff sim cases clean
+.PHONY: all build test check signoff sim sweep cases clean datasheet
 
 all: build
 
 include mk/engine.mk
 include mk/layout.mk
 include mk/mismatch.mk
+include mk/model.mk
 
 # ------------------------------------------------------------------------------
 # Build
@@ -58,6 +59,23 @@ signoff: build
 	exit $$status
 
 check: test signoff
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Fills the generated tables of the datasheet and the README, and draws the
+# plots, from the last signoff run in build/signoff. RUN names that run.
+
+RUN ?= the last signoff run in build/signoff
+
+datasheet:
+	$(PYTHON) analysis/tables.py build/signoff/hasquad/spec/values.csv --source "$(RUN)" \
+	    --pending signoff/pending --into doc/datasheet.md
+	$(PYTHON) analysis/tables.py build/signoff/hasquad/spec/values.csv --source "$(RUN)" \
+	    --into README.md
+	$(PYTHON) analysis/tables.py build/signoff/hq_core/spec/values.csv --source "$(RUN)" \
+	    --limits signoff/hq_core.limits.toml --block "core table" --into README.md
+	$(PYTHON) analysis/plots.py build/signoff/hasquad/spec doc/plots
 
 clean:
 	rm -rf build

@@ -41,3 +41,5 @@ With the offset at 0.090 V the fourth bench on the working tree gave the codes b
 At ss_cold the 96 GHz point kept code 15 (1.257 V, one code up 1.297 V, -24.07 dBm) and at ff_hot the 84 GHz point moved from code 15 to 16 (1.288 V, one code up 1.328 V, -22.47 dBm). The figures at every point and corner are in the README's results table, from the CI run.
 
 The search runs of the fourth bench print ngspice's "Too many iterations without convergence" at the first resume after the first stop. A rerun of the tt 96 GHz search deck on its own, as built and with every stop moved 10 ps earlier, printed it at the same place in both, and each record continued from the stop time without a gap to the next stop, so every code change still fell on its scheduled edge. It is a first Newton failure that ngspice recovers from by cutting the step, not an aborted run.
+
+The whole circuit on the same tree (`signoff sim signoff/hasquad.toml whole`, offset 0.090 V) calibrated band 0 on code 17 at ss_cold (1.301 V, -22.57 dBm) and code 14 at ff_hot (1.308 V, -20.50 dBm), against codes 8 and 7 before. Band 1 kept its coarse full scale and calibrated codes 16, 21 and 16 at tt, ss_cold and ff_hot. The higher trip raised band 1's swing at the top of vtune to 11.28 % above the target at ff_hot, within the 12 % of the own row swing_vtune but with the least margin of any whole-circuit figure.
