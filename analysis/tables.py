@@ -116,10 +116,14 @@ def points_text(entries):
     return ", ".join(points)
 
 
+COMMAND_SOURCES = {"model": "model", "engine": "Icarus", "flow": "OpenROAD"}
+
+
 def source_text(row, entries):
-    """Model for the model bench's figures, else the netlists that signoff named."""
-    if row.get("figure", "").startswith("model."):
-        return "model"
+    """The tool behind a command's own figures, else the netlists that signoff named."""
+    bench = row.get("figure", "").partition(".")[0]
+    if bench in COMMAND_SOURCES:
+        return COMMAND_SOURCES[bench]
     return ", ".join(sorted({entry[5] for entry in entries if entry[5]}))
 
 

@@ -272,5 +272,6 @@ for none, and the test or run that covers it.
        minutes and 377 CPU-minutes on a machine about 1.8 times slower than
        the one where 09f7e2c landed, with the longest job at 31.4 minutes
        against a 70-minute time-out; the 40-minute aim is not met on that
-       machine (note on the run budget).
+       machine (note on the run budget). Where 5a8605a landed, the same
+       benches passed CI in 39.3 minutes (2356 s).
      - CI wall time and the per-job table in the note on the run budget

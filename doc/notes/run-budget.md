@@ -1,5 +1,29 @@
 # Run budget
 
+The CI run of 2026-12-21 on a fresh clone of commit f6e4c7a (`.ci/run` with an empty HOME, 8 cores) took 44.9 minutes of wall time (2694 s) with its package installs, and ended SIGNOFF PASS for both configurations. Its spec check took 2379 s and its faults check, which reruns the rows of the three planted faults in hasquad, 280 s more. The table below gives every job of both configurations in that run. Each job is one ngspice thread, so its wall time, read from the first and last files of its run folder, is close to its CPU time. Eight jobs ran at once from the start to about 34 minutes in.
+
+| Bench | Jobs | Simulated time a job | Minutes a job | CPU-minutes | Time-out, minutes |
+|---|---|---|---|---|---|
+| whole, band 0 | 3 | 101 ns | 13.8 to 15.3 | 43.5 | 130 |
+| whole, band 1 | 3 | 122.5 ns | 20.0 to 22.6 | 63.4 | 130 |
+| startup, kick 1 | 3 | 3 x 22 ns | 7.3 to 9.2 | 24.3 | 45 |
+| startup, kick -1 | 3 | 2 x 22 ns | 4.6 to 6.6 | 16.5 | 45 |
+| fourth | 15 | about 52 to 58 ns | 5.7 to 10.4 | 119.2 | 55 |
+| mismatch | 10 (tt) | 6 ns | 0.6 to 1.1 | 8.8 | 30 |
+| tuning | 3 | scouts at 2 ps, 2.5 ns at 0.5 ps an edge | 2.0 to 3.3 | 8.3 | 30 |
+| model | 3 | AC, .noise and 4 short transients | 2.7 to 3.2 | 8.9 | 15 |
+| detector_step | 3 | 54 ns, no oscillator | 1.7 to 2.0 | 5.6 | 30 |
+| tail_step | 3 | 144 ns, no oscillator | 0.4 to 0.5 | 1.4 | 30 |
+| engine | 1 | Icarus | under 0.1 | 0.0 | 30 |
+| flow | 1 | OpenROAD | 5.1 | 5.1 | 30 |
+| hq_core tuning | 3 | as tuning | 2.6 to 3.9 | 10.3 | 30 |
+
+That is 315 CPU-minutes for the benches, and about 15 more for the faults. The whole and fourth jobs ran a quarter faster than in the CI runs of baf3903 and 63b1f74 below, on the same kind of machine, while the benches had only grown (neighbouring codes in the fourth bench, calibrated codes in the tuning bench, the model). The cause of the difference was not measured. The time-outs are at least four times the slowest job, so that a machine twice as slow still finishes each job within half its time-out.
+
+The 40-minute aim is not met on this machine: the spec check alone took 39.7 minutes, and the faults check and the installs come after it. Where 5a8605a landed, its CI passed in 39.3 minutes (2356 s).
+
+## The run of baf3903
+
 The CI run of 2026-12-21 on a fresh clone of commit baf3903 (`.ci/run` with an empty HOME, 8 cores) took 48.9 minutes of wall time (2934 s) with its package installs. It simulated every row and ended SIGNOFF FAIL on one item only: the pending row of p4, under which nothing failed any more, so the row had to go. hq_core ended SIGNOFF PASS. The table below gives every job of `signoff/hasquad.toml` in that run. Each job is one ngspice thread, so its wall time, read from the first and last files of its run folder, is close to its CPU time. The machine ran 8 such jobs at once from the start to 44 minutes in (load average 8.0 to 8.8 where sampled), plus the three jobs of `signoff/hq_core.toml` in the first 3 minutes.
 
 | Bench | Jobs | Simulated time a job | Minutes a job | CPU-minutes | Time-out, minutes |
