@@ -58,6 +58,8 @@ The figures below come from `make -o layout sweep SWEEP_OUT=build/helper_model/s
 | model p4 (dBm) | model | -21.43 | -25.14 | -20.26 |
 | p4_error_db | model against simulation | 0.71 | 0.55 | 0.23 |
 | point p2, p6 (dBm) | simulation | -87.8, -72.3 | -76.0, -69.0 | -86.7, -83.3 |
+
+The CI run of 2026-12-21 on f6e4c7a, with the comparison point's vtune taken at the nearer end of the range where the model misses 24 GHz (it did not miss at any corner), gave the same code_overlap_mhz, p4_error_db and pn_10mhz_dbc to every printed digit.
 | model p2, p6 (dBm) | model | -89.9, -71.6 | -77.9, -72.6 | -84.8, -70.0 |
 | network_error_db (1.1 to 1.5 V) | model against simulation | 0.97 | 0.65 | 1.55 |
 | tank Q, loaded | model | 6.03 | 6.84 | 5.08 |
