@@ -55,8 +55,8 @@ def startup(spec, out):
         columns = read_raw(folder / f"startup_{start}.raw")
         time = columns["time"]
         i_diff = columns["v(xdut.ip)"] - columns["v(xdut.in)"]
-        frequency = harmonics.fundamental_hz(time[time >= time[-1] - 2e-9],
-                                             i_diff[time >= time[-1] - 2e-9])
+        tail = time >= time[-1] - 2e-9
+        frequency = harmonics.fundamental_hz(time[tail], i_diff[tail])
         ends, errors = figures.phase_windows(columns, 8e-9, time[-1], frequency, 4)
         axes.plot(np.asarray(ends) * 1e9, errors, label=label)
     axes.axhline(3, color="grey", linewidth=0.8)

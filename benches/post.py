@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -22,27 +23,42 @@ def last_window(columns, length=WINDOW):
     return figures.operating_point(columns, stop - length, stop)
 
 
-# measured runs of benches/include/tuning.inc at the calibrated code: 2.5 ns
-# at a 0.5 ps step, read over the last nanosecond
-TUNING_STOP = 2.5e-9
-TUNING_STEP = 0.5e-12
-TUNING_WINDOW = 1.0e-9
+# measured runs of benches/include/tuning.inc, whose control block sets their
+# stop, step and window start; the post reads them from there
+TUNING_DECK = Path(__file__).resolve().parent / "include" / "tuning.inc"
+SCALE = {"n": 1e-9, "p": 1e-12}
 
 
-def tuning_point(columns):
+def tuning_settings(path=TUNING_DECK):
+    """Stop, step and window length in seconds of the measured band-edge runs."""
+    values = {}
+    for name in ("measured_stop", "measured_step", "measured_window"):
+        found = re.findall(rf"^\s*set\s+{name}\s*=\s*([0-9.]+)([np])\s*$", Path(path).read_text(),
+                           flags=re.MULTILINE)
+        if len(found) != 1:
+            raise MeasureError(f"{path}: expected one {name} line, found {len(found)}")
+        number, unit = found[0]
+        values[name] = float(number) * SCALE[unit]
+    return (values["measured_stop"], values["measured_step"],
+            values["measured_stop"] - values["measured_window"])
+
+
+def tuning_point(columns, settings=None):
     """Operating point of one band-edge record; a scout or a coarser record fails."""
+    stop, largest, window = tuning_settings() if settings is None else settings
     time = columns["time"]
-    if time[-1] < TUNING_STOP * 0.999:
-        raise MeasureError(f"record ends at {time[-1] * 1e9:.3f} ns, before {TUNING_STOP * 1e9:.1f} ns")
-    step = np.max(np.diff(time[time >= time[-1] - TUNING_WINDOW]))
-    if step > TUNING_STEP * 1.001:
-        raise MeasureError(f"step of {step * 1e12:.3f} ps in the window, above {TUNING_STEP * 1e12:.1f} ps")
-    return last_window(columns, TUNING_WINDOW)
+    if time[-1] < stop * 0.999:
+        raise MeasureError(f"record ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.1f} ns")
+    step = np.max(np.diff(time[time >= time[-1] - window]))
+    if step > largest * 1.001:
+        raise MeasureError(f"step of {step * 1e12:.3f} ps in the window, above {largest * 1e12:.1f} ps")
+    return last_window(columns, window)
 
 
 def tuning(folder):
-    low = tuning_point(read_raw(folder / "tune_low.raw"))
-    high = tuning_point(read_raw(folder / "tune_high.raw"))
+    settings = tuning_settings()
+    low = tuning_point(read_raw(folder / "tune_low.raw"), settings)
+    high = tuning_point(read_raw(folder / "tune_high.raw"), settings)
     print(f"f_low_ghz = {low['f_ghz']:.4f}")
     print(f"f_high_ghz = {high['f_ghz']:.4f}")
     print(f"swing_low_v = {low['swing_v']:.4f}")

@@ -226,3 +226,16 @@ def test_whole_refuses_a_search_still_busy_at_the_visits(monkeypatch):
     whole_busy(monkeypatch, (120e-9,))
     with pytest.raises(MeasureError, match="still busy"):
         post.whole(Path("."), band=1)
+
+
+def test_tuning_settings_come_from_the_deck():
+    stop, step, window = post.tuning_settings()
+    assert (stop, step, window) == (pytest.approx(2.5e-9), pytest.approx(0.5e-12),
+                                    pytest.approx(1.0e-9))
+
+
+def test_tuning_settings_fail_without_their_lines(tmp_path):
+    deck = tmp_path / "tuning.inc"
+    deck.write_text("set measured_stop = 2.5n\nset measured_step = 0.5p\n")
+    with pytest.raises(MeasureError):
+        post.tuning_settings(deck)

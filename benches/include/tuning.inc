@@ -36,8 +36,8 @@ Ikick  0  xdut.ip  PULSE(0 2m 50p 10p 10p 20p 1)
 * measured run is at 0.5 ps, because at tt a 1 ps step reads the frequency
 * 0.12 to 0.13 % below a 0.25 ps run, and 0.5 ps only 0.03 to 0.06 %. Each
 * run starts again from the kick: a code step in a running oscillator
-* collapses the swing for about 1 ns. benches/post.py holds the measured
-* run's stop, step and window too.
+* collapses the swing for about 1 ns. benches/post.py reads the measured
+* run's stop, step and window start from the lines below.
 set scout_step      = 2p
 set scout_stop      = 2n
 set scout_window    = 1.4n
