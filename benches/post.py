@@ -110,11 +110,22 @@ def startup(folder, starts=None):
     print(f"lock_ns = {max(locks) * 1e9:.3f}")
 
 
-# vtune visits of benches/whole.sp, one job a band: mid-range from VISIT, its
+# vtune visits of benches/whole.sp: mid-range from its visit parameter, its
 # lowest from 3.7 ns later and its highest from 7.2 ns later, each read over
 # the last 1.5 ns of its stay
-VISIT = {0: 90.5e-9, 1: 112.0e-9}
+WHOLE_DECK = Path(__file__).resolve().parent / "whole.sp"
 VISIT_WINDOWS = {"mid": (2.0e-9, 3.5e-9), "low": (5.5e-9, 7.0e-9), "high": (9.0e-9, 10.5e-9)}
+
+
+def visit_time(path=WHOLE_DECK):
+    """Start of the vtune visits in seconds, from the deck's visit parameter."""
+    found = re.findall(r"^\.param\s+visit\s*=\s*([0-9.]+)n\s*$", Path(path).read_text(),
+                       flags=re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: expected one '.param visit = Nn' line, found {len(found)}")
+    return float(found[0]) * 1e-9
+
+
 RAMP_END = 2e-9
 
 
@@ -164,7 +175,7 @@ def job_band():
         band = int(float(value))
     except ValueError:
         raise MeasureError(f"SIGNOFF_BAND is {value!r}, not 0 or 1") from None
-    if band not in VISIT:
+    if band not in (0, 1):
         raise MeasureError(f"SIGNOFF_BAND is {value!r}, not 0 or 1")
     return band
 
@@ -172,13 +183,13 @@ def job_band():
 def whole(folder, band=None):
     """Swing, fourth harmonic and first decision of one band's job.
 
-    The band 1 job changes band during the band 0 search, so busy must fall
-    once only: a fall before the band 1 search would mean that the engine
-    finished in band 0 instead of restarting.
+    Busy must fall once only before the visits: one search, in the job's
+    band.
     """
     band = job_band() if band is None else band
+    visit = visit_time()
     columns = read_raw(folder / "whole.raw")
-    windows = {place: (VISIT[band] + start, VISIT[band] + stop)
+    windows = {place: (visit + start, visit + stop)
                for place, (start, stop) in VISIT_WINDOWS.items()}
     start, stop = windows["mid"]
     if logic_level(columns, "v(busy)", start, stop):

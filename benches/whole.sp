@@ -21,17 +21,18 @@ xbrst  rst_n   rst_s  vdl 0  sg13g2_buf_1
 * signoff sets band to 0 or 1. The engine holds for 10 cycles and takes 2 a
 * bit, so its first decision falls near 54 ns, or a cycle later where the
 * reset leaves its synchroniser on the next edge of the ramp (ss_cold), and
-* the band 0 search ends by 90 ns.
+* the search ends by 90 ns.
 *
-* The band 1 job changes band and bank at 54.5 ns, while the first trial or
-* the second is held, so the engine restarts. The band buffer charges the
-* band switch gates slowly, so the engine can see band and bank on different
-* edges and restart twice, and the band 1 search ends by 110 ns.
+* The band 1 job changes band and bank at 30 ns, with the oscillators running
+* at the first trial code during the engine's start-up hold. The engine takes
+* the new setting through its synchronisers, and its search runs in band 1.
+* A change during a search, which restarts it, is covered by the engine's own
+* testbench.
 *
 * vtune then visits mid-range, its lowest and its highest for 3.5 ns each.
-* The windows in benches/post.py follow these times.
-.param change = 54.5n
-.param visit = {band > 0.5 ? 112n : 90.5n}
+* benches/post.py reads visit from the line below.
+.param change = 30n
+.param visit = 90.5n
 .csparam stop_time = {visit + 10.5n}
 
 Vtune  vts  0  PWL(0 {vmid} {visit + 3.5n} {vmid} {visit + 3.7n} {vlow}

@@ -21,12 +21,13 @@ xcg   vdd   pg    cap_cmim  w=28u   l=28u
 * ------------------------------------------------------------------------------
 * Tail gate bias
 * ------------------------------------------------------------------------------
-* 1.5 mA PMOS source (10 units of xpd) into a diode at the DAC's own length
-* and finger width, so vbn tracks the DAC over process and temperature. The
-* diode is sized for 19 mA of full scale at ss_cold, where the DAC drain sits
-* near 0.12 V in triode, so the faster corners get more. The leg runs at
-* 1.5 mA because 1 mA left the code step 1 % short after one cycle at ss_cold.
-xpv   vbn   pg    vdd  vdd  sg13_lv_pmos  w=300u  l=0.5u  ng=60  as=90p    ad=90p    ps=360u  pd=360u
+* 1.875 mA PMOS source (12.5 units of xpd) into a diode at the DAC's own
+* length and finger width, so vbn tracks the DAC over process and
+* temperature. The DAC drain sits near 0.11 V in triode at ss_cold, where the
+* full scale is 22.7 mA. The leg was 1.5 mA, which left band 0 and band 1
+* railed at 31 at ss_hot (21.7 mA); 1 mA had left the code step 1 % short
+* after one cycle at ss_cold.
+xpv   vbn   pg    vdd  vdd  sg13_lv_pmos  w=375u  l=0.5u  ng=75  as=112.5p ad=112.5p ps=450u  pd=450u
 xmd   vbn   vbn   vss  vss  sg13_lv_nmos  w=60u   l=0.13u ng=12  as=18p    ad=18p    ps=127u  pd=127u
 
 * ------------------------------------------------------------------------------

@@ -107,36 +107,38 @@ XCvb    vbv    vss  cap_cmim  w=20u  l=20u
 * Capacitor banks
 * ------------------------------------------------------------------------------
 * Binary MIM pairs behind a differential switch. The switch channel is held at
-* ground by rppd, so a logic high on the bit turns it fully on. The LSB adds
-* about 8 fF per end, and each switch keeps its branch Q near 20 at 24 GHz.
-XCi0p   ip    ci0p  cap_cmim  w=3.2u   l=3.2u
-XCi0n   in    ci0n  cap_cmim  w=3.2u   l=3.2u
+* ground by rppd, so a logic high on the bit turns it fully on. The MIMs are
+* about 1.33 times the first binary set (LSB about 10 fF per end), so that
+* band 0, bank 7 stays below 21 GHz at ss_cold_bcs. Each switch keeps its
+* branch Q near 15 at 24 GHz.
+XCi0p   ip    ci0p  cap_cmim  w=4.0u   l=4.0u
+XCi0n   in    ci0n  cap_cmim  w=4.0u   l=4.0u
 XSi0    ci0p  bank0  ci0n  vss  sg13_lv_nmos  w=16u  l=0.13u  ng=4   as=4.24p  ad=3.04p  ps=26.1u  pd=17.5u
 XRi0p   ci0p  vss  vss  rppd  w=0.5u  l=20u
 XRi0n   ci0n  vss  vss  rppd  w=0.5u  l=20u
-XCi1p   ip    ci1p  cap_cmim  w=4.55u  l=4.55u
-XCi1n   in    ci1n  cap_cmim  w=4.55u  l=4.55u
+XCi1p   ip    ci1p  cap_cmim  w=5.8u   l=5.8u
+XCi1n   in    ci1n  cap_cmim  w=5.8u   l=5.8u
 XSi1    ci1p  bank1  ci1n  vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8   as=7.28p  ad=6.08p  ps=43.6u  pd=35u
 XRi1p   ci1p  vss  vss  rppd  w=0.5u  l=20u
 XRi1n   ci1n  vss  vss  rppd  w=0.5u  l=20u
-XCi2p   ip    ci2p  cap_cmim  w=6.5u   l=6.5u
-XCi2n   in    ci2n  cap_cmim  w=6.5u   l=6.5u
+XCi2p   ip    ci2p  cap_cmim  w=8.2u   l=8.2u
+XCi2n   in    ci2n  cap_cmim  w=8.2u   l=8.2u
 XSi2    ci2p  bank2  ci2n  vss  sg13_lv_nmos  w=64u  l=0.13u  ng=16  as=13.4p  ad=12.2p  ps=78.7u  pd=70.1u
 XRi2p   ci2p  vss  vss  rppd  w=0.5u  l=20u
 XRi2n   ci2n  vss  vss  rppd  w=0.5u  l=20u
 
-XCq0p   qp    cq0p  cap_cmim  w=3.2u   l=3.2u
-XCq0n   qn    cq0n  cap_cmim  w=3.2u   l=3.2u
+XCq0p   qp    cq0p  cap_cmim  w=4.0u   l=4.0u
+XCq0n   qn    cq0n  cap_cmim  w=4.0u   l=4.0u
 XSq0    cq0p  bank0  cq0n  vss  sg13_lv_nmos  w=16u  l=0.13u  ng=4   as=4.24p  ad=3.04p  ps=26.1u  pd=17.5u
 XRq0p   cq0p  vss  vss  rppd  w=0.5u  l=20u
 XRq0n   cq0n  vss  vss  rppd  w=0.5u  l=20u
-XCq1p   qp    cq1p  cap_cmim  w=4.55u  l=4.55u
-XCq1n   qn    cq1n  cap_cmim  w=4.55u  l=4.55u
+XCq1p   qp    cq1p  cap_cmim  w=5.8u   l=5.8u
+XCq1n   qn    cq1n  cap_cmim  w=5.8u   l=5.8u
 XSq1    cq1p  bank1  cq1n  vss  sg13_lv_nmos  w=32u  l=0.13u  ng=8   as=7.28p  ad=6.08p  ps=43.6u  pd=35u
 XRq1p   cq1p  vss  vss  rppd  w=0.5u  l=20u
 XRq1n   cq1n  vss  vss  rppd  w=0.5u  l=20u
-XCq2p   qp    cq2p  cap_cmim  w=6.5u   l=6.5u
-XCq2n   qn    cq2n  cap_cmim  w=6.5u   l=6.5u
+XCq2p   qp    cq2p  cap_cmim  w=8.2u   l=8.2u
+XCq2n   qn    cq2n  cap_cmim  w=8.2u   l=8.2u
 XSq2    cq2p  bank2  cq2n  vss  sg13_lv_nmos  w=64u  l=0.13u  ng=16  as=13.4p  ad=12.2p  ps=78.7u  pd=70.1u
 XRq2p   cq2p  vss  vss  rppd  w=0.5u  l=20u
 XRq2n   cq2n  vss  vss  rppd  w=0.5u  l=20u
@@ -153,7 +155,7 @@ XRq2n   cq2n  vss  vss  rppd  w=0.5u  l=20u
 * ground as soon as band is high, so a start in band 1 has its band.
 XCwip   isp   cwip  cap_cmim  w=73u  l=73u
 XCwin   isn   cwin  cap_cmim  w=73u  l=73u
-XSwi    cwip  band  cwin  vss  sg13_lv_nmos  w=300u  l=0.13u  ng=60  as=58.5p  ad=57p    ps=333u  pd=323u
+XSwi    cwip  band  cwin  vss  sg13_lv_nmos  w=600u  l=0.13u  ng=120 as=114p   ad=115.5p ps=646u  pd=656u
 XRwip   cwip  vss  vss  rppd  w=0.5u  l=10u
 XRwin   cwin  vss  vss  rppd  w=0.5u  l=10u
 XKwip   cwip  band  vss  vss  sg13_lv_nmos  w=10u  l=0.13u  ng=2
@@ -161,7 +163,7 @@ XKwin   cwin  band  vss  vss  sg13_lv_nmos  w=10u  l=0.13u  ng=2
 
 XCwqp   qsp   cwqp  cap_cmim  w=73u  l=73u
 XCwqn   qsn   cwqn  cap_cmim  w=73u  l=73u
-XSwq    cwqp  band  cwqn  vss  sg13_lv_nmos  w=300u  l=0.13u  ng=60  as=58.5p  ad=57p    ps=333u  pd=323u
+XSwq    cwqp  band  cwqn  vss  sg13_lv_nmos  w=600u  l=0.13u  ng=120 as=114p   ad=115.5p ps=646u  pd=656u
 XRwqp   cwqp  vss  vss  rppd  w=0.5u  l=10u
 XRwqn   cwqn  vss  vss  rppd  w=0.5u  l=10u
 XKwqp   cwqp  band  vss  vss  sg13_lv_nmos  w=10u  l=0.13u  ng=2

@@ -3,10 +3,12 @@
 * ==============================================================================
 *
 * Each half runs from the end through the collector tap and the switch tap to
-* the centre tap. Differential inductance is 440 pH between the ends (band 0)
-* and 350 pH with sp shorted to sn (band 1). The collector taps sit at 0.61 of
-* the end voltage in band 0 and 0.51 in band 1, low enough to hold the
-* base-collector forward bias near 0.5 V at 1.3 V differential peak.
+* the centre tap. Differential inductance is 430 pH between the ends (band 0)
+* and 350 pH with sp shorted to sn (band 1). The inner section is 40 pH, not
+* the first 45 pH, to lift band 0 toward band 1 (note on the band plan). The
+* collector taps sit at 0.60 of the end voltage in band 0 and 0.51 in band 1,
+* low enough to hold the base-collector forward bias near 0.5 V at 1.3 V
+* differential peak.
 *
 * Q is 10 at 24 GHz in every segment, set by a fixed series resistance of
 * omega*L/10 at 24 GHz. The resistance does not track frequency, so Q scales
@@ -22,8 +24,8 @@ Lpo   ep    xpo   85p
 Rpo   xpo   cp    1.282
 Lpm   cp    xpm   90p
 Rpm   xpm   sp    1.357
-Lpi   sp    xpi   45p
-Rpi   xpi   ct    0.679
+Lpi   sp    xpi   25p
+Rpi   xpi   ct    0.377
 
 * ------------------------------------------------------------------------------
 * Negative half
@@ -32,7 +34,7 @@ Lno   en    xno   85p
 Rno   xno   cn    1.282
 Lnm   cn    xnm   90p
 Rnm   xnm   sn    1.357
-Lni   sn    xni   45p
-Rni   xni   ct    0.679
+Lni   sn    xni   25p
+Rni   xni   ct    0.377
 
 .ends hq_inductor

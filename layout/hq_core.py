@@ -203,7 +203,8 @@ GATE_CAP     = VARACTOR + VARACTOR_NG * (VARACTOR_L + 0.38) + 2.1    # Cv left e
 GATE_CAP_OUT = min(max(BUS + 5.5, COUPLING_L + 3.0), BUS + 7.0)   # Cv outer edge, short of the sense feeds
 STRAND       = max(GATE_CAP + COUPLING_W - 0.75, 26.0)                # Rv, clear of the shunt trap
 BANK         = GATE_CAP + COUPLING_W + 1.6
-BITS         = [(3.2, 16), (4.55, 32), (6.5, 64)]     # MIM side, switch width
+BITS         = [(4.0, 16), (5.8, 32), (8.2, 64)]      # MIM side, switch width
+SWITCH_W     = 600                   # band switch width, 5 um fingers
 NPN_X        = BANK + 39.5
 BAND_X       = NPN_X + 41.0
 PITCH_X, PITCH_Y = 5.8, 6.21
@@ -370,18 +371,20 @@ for x_pad in (bias_bn[0], bias_bp[0]):
 BAND_GAP = 6.0
 cmim(half, BAND_X + 0.6, BAND_GAP + 0.6, 73)
 cmim(half, BAND_X + 0.6, -BAND_GAP - 73.6, 73)
-switch = mos(half, BAND_X + 1.0, -2.5, 300, 0.13, 60)
-keep_p = mos(half, BAND_X + 33.0, -2.5, 10, 0.13, 2)
-keep_n = mos(half, BAND_X + 35.5, 2.5, 10, 0.13, 2, flip=True)
+switch = mos(half, BAND_X + 1.0, -2.5, SWITCH_W, 0.13, SWITCH_W // 5)
+# keep devices, channel resistors and ties follow the switch's right end
+SWITCH_END = switch["x2"] - 31.9
+keep_p = mos(half, SWITCH_END + 33.0, -2.5, 10, 0.13, 2)
+keep_n = mos(half, SWITCH_END + 35.5, 2.5, 10, 0.13, 2, flip=True)
 box(half, "Metal1", switch["x2"] - 0.1, switch["d"] - 0.2, keep_p["x1"] + 0.1, switch["d"] + 0.2)
-box(half, "Metal1", switch["x1"] - 0.5, switch["g"] - 0.23, BAND_X + 37.5, switch["g"] + 0.23)
-box(half, "Metal1", keep_n["x1"], keep_n["g"] - 0.23, BAND_X + 37.5, keep_n["g"] + 0.23)
-vwire(half, "Metal1", BAND_X + 37.35, switch["g"] - 0.23, keep_n["g"] + 0.23)
+box(half, "Metal1", switch["x1"] - 0.5, switch["g"] - 0.23, SWITCH_END + 37.5, switch["g"] + 0.23)
+box(half, "Metal1", keep_n["x1"], keep_n["g"] - 0.23, SWITCH_END + 37.5, keep_n["g"] + 0.23)
+vwire(half, "Metal1", SWITCH_END + 37.35, switch["g"] - 0.23, keep_n["g"] + 0.23)
 
 # plates
-plate(half, BAND_X + 1.0, 2.85, BAND_X + 40.1, BAND_GAP)
+plate(half, BAND_X + 1.0, 2.85, SWITCH_END + 40.1, BAND_GAP)
 plate(half, keep_n["x1"], -BAND_GAP, keep_n["x2"], -2.85)
-for k in range(7):
+for k in range(SWITCH_W // 50 + 1):
     column = BAND_X + 1.25 + 5 * k
     stack(half, column, switch["d"], "Metal1", "Metal5")
     stack(half, column + 0.5, switch["s"], "Metal1", "Metal2")
@@ -392,24 +395,24 @@ stack(half, keep_p["x1"] + 0.5, keep_p["d"], "Metal1", "Metal5")
 stack(half, keep_n["x1"] + 0.25, keep_n["d"], "Metal1", "Metal5")
 
 # resistors holding the switch channel at ground
-ground_p, end_p = rppd(half, BAND_X + 39.5, -6.5, 10)
-end_n, ground_n = rppd(half, BAND_X + 41.0, -3.5, 10)
+ground_p, end_p = rppd(half, SWITCH_END + 39.5, -6.5, 10)
+end_n, ground_n = rppd(half, SWITCH_END + 41.0, -3.5, 10)
 stack(half, *end_p, "Metal1", "Metal5")
 stack(half, *end_n, "Metal1", "Metal5")
 plate(half, end_n[0] - 0.35, -BAND_GAP, end_n[0] + 0.35, end_n[1] + 0.25)
-hwire(half, "Metal1", ground_n[0], BAND_X + 42.3, ground_n[1])
+hwire(half, "Metal1", ground_n[0], SWITCH_END + 42.3, ground_n[1])
 
 # ground and band lines
 GROUND_Y, BAND_Y = -9.3, -8.5
 grounds = [(keep_p["x1"] + 1.0, keep_p["s"]), (keep_n["x1"] + 1.07, keep_n["s"]),
-           ground_p, (BAND_X + 42.3, ground_n[1])]
+           ground_p, (SWITCH_END + 42.3, ground_n[1])]
 for gx, gy in grounds:
     stack(half, gx, gy, "Metal1", "Metal2")
     vwire(half, "Metal2", gx, gy, GROUND_Y)
     stack(half, gx, GROUND_Y, "Metal2", "Metal3")
-ptap(half, BAND_X + 43.8, GROUND_Y)
-stack(half, BAND_X + 43.8, GROUND_Y, "Metal1", "Metal3")
-hwire(half, "Metal3", NPN_X - 4.6, BAND_X + 43.8, GROUND_Y)
+ptap(half, SWITCH_END + 43.8, GROUND_Y)
+stack(half, SWITCH_END + 43.8, GROUND_Y, "Metal1", "Metal3")
+hwire(half, "Metal3", NPN_X - 4.6, SWITCH_END + 43.8, GROUND_Y)
 hwire(half, "Metal3", NPN_X - 3.4, BAND_X + 0.5, BAND_Y)
 stack(half, BAND_X + 0.5, BAND_Y, "Metal3", "Metal4")
 vwire(half, "Metal4", BAND_X + 0.5, BAND_Y, switch["g"], 0.5)

@@ -216,8 +216,8 @@ def whole_busy(monkeypatch, falls):
     monkeypatch.setattr(post, "read_raw", lambda path: columns)
 
 
-def test_whole_refuses_a_band_0_search_that_ended_before_the_restart(monkeypatch):
-    whole_busy(monkeypatch, (50e-9, 100e-9))
+def test_whole_refuses_two_searches_before_the_visits(monkeypatch):
+    whole_busy(monkeypatch, (50e-9, 80e-9))
     with pytest.raises(MeasureError, match="2 times"):
         post.whole(Path("."), band=1)
 
@@ -239,3 +239,17 @@ def test_tuning_settings_fail_without_their_lines(tmp_path):
     deck.write_text("set measured_stop = 2.5n\nset measured_step = 0.5p\n")
     with pytest.raises(MeasureError):
         post.tuning_settings(deck)
+
+
+def test_visit_time_comes_from_the_deck():
+    assert post.visit_time() == pytest.approx(90.5e-9)
+
+
+@pytest.mark.parametrize("text", ["* no visit here\n",
+                                  ".param visit = 90.5n\n.param visit = 112n\n",
+                                  ".param visit = {band > 0.5 ? 112n : 90.5n}\n"])
+def test_visit_time_fails_without_one_plain_line(tmp_path, text):
+    deck = tmp_path / "whole.sp"
+    deck.write_text(text)
+    with pytest.raises(MeasureError):
+        post.visit_time(deck)
