@@ -19,14 +19,16 @@ xchi   hold_i  vss   cap_cmim  w=15u  l=15u
 
 * Level shift of about 0.56 V at 100 uA (21 squares plus heads). At the trip
 * swing det sits near 0.29 V at ss_cold and 0.56 V at ff_hot, inside the
-* comparator's input range. The rppd drop grows with its voltage to the
-* substrate, so det moves only 0.75 V per volt of swing. ref is shifted the
-* same way, so the trip holds.
+* comparator's input range. The sink's output resistance, about 24 kohm,
+* takes current back as det falls, so det moves only about 0.8 V per volt
+* of hold. ref is shifted the same way, so the trip holds.
 xrli   hold_i  det   vss  rppd  w=1u  l=21u    b=0
-* Ripple filter and kickback store, 0.3 ns with the level shift. The
-* comparator's kickback on det is larger than with a slower filter, but it
-* has died out by the next decision, and ref takes the same.
-xcfi   det     vss   cap_cmim  w=6u   l=6u
+* Ripple filter and kickback store. With about 40 fF of sink drain and
+* comparator gate, 24 fF settles det in 0.3 ns at tt and 0.35 ns at ss_hot,
+* so a search step is within 0.1 % of the trip amplitude at the next
+* decision. 54 fF left 0.6 % at ss_hot, where the wcs passives and the heat
+* slow this node by a fifth.
+xcfi   det     vss   cap_cmim  w=4u   l=4u
 xmsi   det     vbd   vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=4   as=6p   ad=6p   ps=42u   pd=42u
 
 * ------------------------------------------------------------------------------
@@ -36,7 +38,7 @@ xqqp   vdd    qp     hold_q  vss  npn13G2  Nx=1
 xqqn   vdd    qn     hold_q  vss  npn13G2  Nx=1
 xchq   hold_q  vss   cap_cmim  w=15u  l=15u
 xrlq   hold_q  detq  vss  rppd  w=1u  l=21u    b=0
-xcfq   detq    vss   cap_cmim  w=6u   l=6u
+xcfq   detq    vss   cap_cmim  w=4u   l=4u
 xmsq   detq    vbd   vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=4   as=6p   ad=6p   ps=42u   pd=42u
 
 * ------------------------------------------------------------------------------
@@ -47,7 +49,7 @@ xmsq   detq    vbd   vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=4   as=6p   ad=6p  
 xqr    vdd    vtarget  hold_r  vss  npn13G2  Nx=1
 xchr   hold_r  vss   cap_cmim  w=15u  l=15u
 xrlr   hold_r  ref   vss  rppd  w=1u  l=21u    b=0
-xcfr   ref     vss   cap_cmim  w=6u   l=6u
+xcfr   ref     vss   cap_cmim  w=4u   l=4u
 xmsr   ref     vbd   vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=4   as=6p   ad=6p   ps=42u   pd=42u
 
 * ------------------------------------------------------------------------------

@@ -8,4 +8,4 @@ To bring the whole bench inside its time budget, SETTLE_CYCLES is now 2 and the 
 
 To fit verification into its time budget, a bit now takes two cycles (SETTLE_CYCLES of 1) and the hold ten, so the first decision still falls 12 cycles after the synchronised reset. The comparator then decides 4 ns after a trial code is applied. With the 1 pF hold capacitors and the 0.22 pF ripple filters of the first detector that was too early. A scratch copy of the detector deck at ss_cold (schematic), with a step of the swing per side from 0.90 V to 0.645 V, just under the 0.660 V trip, read det minus ref at +30.1 mV one cycle after the step against a settled -13.9 mV, so the comparator kept the wrong decision. A rise from 0.45 V to 0.675 V read -12.3 mV against a settled +8.2 mV. The sink drained the hold capacitor at only 0.1 V/ns, and the filter added 1.2 ns.
 
-The hold capacitors are now 0.34 pF and the ripple filters 54 fF, in the pair, the dummy and the replica alike, so the hold falls at 0.3 V/ns and the filter takes 0.3 ns. The static level did not move by more than 0.1 mV at tt, ss_cold and ff_hot in the same scratch runs, so the detector offset stands. `benches/detector_step.sp` repeats both steps with the tank's own 1.7 ns settling, and the own row `detector_step` holds the residue at the first decision to 0.5 % of the trip amplitude. It gave 0.33, 0.41 and 0.36 % at tt, ss_cold and ff_hot, with both decisions correct at every corner (`signoff sim` of that bench, schematic). The engine testbench's plant now settles in 3 ns, so a one-cycle bit fails it (54 failures with SETTLE_CYCLES of 0, 27 with the plant at 4.5 ns).
+The hold capacitors are now 0.34 pF and the ripple filters 54 fF, in the pair, the dummy and the replica alike, so the hold falls at 0.3 V/ns and the filter takes 0.3 ns. The static level did not move by more than 0.1 mV at tt, ss_cold and ff_hot in the same scratch runs, so the detector offset stands. `benches/detector_step.sp` repeats both steps with the tank's own 1.7 ns settling, and the own row `detector_step` holds the residue at the first decision to 0.5 % of the trip amplitude. It gave 0.33, 0.41 and 0.36 % at tt, ss_cold and ff_hot, with both decisions correct at every corner (`signoff sim` of that bench, schematic). The engine testbench's plant now settles in 3 ns, so a one-cycle bit fails it (54 failures with SETTLE_CYCLES of 0, 27 with the plant at 4.5 ns). The ripple filters are now 24 fF, because 54 fF settled too slowly at ss_hot (note on detector settling, section 2).
