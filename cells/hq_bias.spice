@@ -41,7 +41,7 @@ xmd   vbn   vbn   vss  vss  sg13_lv_nmos  w=60u   l=0.13u ng=12  as=18p    ad=18
 * is switched. xsh drops about 40 mV at 0.75 mA, which leaves xmh in
 * saturation. A band change moves vbn within a fraction of a nanosecond
 * (16 mS of each diode into the DAC gates), far inside the engine's restart.
-xmh   vbh   vbn   vss  vss  sg13_lv_nmos  w=60u   l=0.13u ng=12  as=18p    ad=18p    ps=127u  pd=127u
+xmh   vbh   vbn   vss  vss  sg13_lv_nmos  w=35u   l=0.13u ng=7   as=10.5p  ad=10.5p  ps=74u   pd=74u
 xsh   vbn   bandb vbh  vss  sg13_lv_nmos  w=40u   l=0.13u ng=8   as=12p    ad=12p    ps=86u   pd=86u
 xbip  bandb band  vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u ng=1   as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 xbin  bandb band  vss  vss  sg13_lv_nmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u

@@ -24,8 +24,8 @@ Lpo   ep    xpo   85p
 Rpo   xpo   cp    1.282
 Lpm   cp    xpm   90p
 Rpm   xpm   sp    1.357
-Lpi   sp    xpi   25p
-Rpi   xpi   ct    0.377
+Lpi   sp    xpi   20p
+Rpi   xpi   ct    0.302
 
 * ------------------------------------------------------------------------------
 * Negative half
@@ -34,7 +34,7 @@ Lno   en    xno   85p
 Rno   xno   cn    1.282
 Lnm   cn    xnm   90p
 Rnm   xnm   sn    1.357
-Lni   sn    xni   25p
-Rni   xni   ct    0.377
+Lni   sn    xni   20p
+Rni   xni   ct    0.302
 
 .ends hq_inductor
