@@ -101,6 +101,15 @@ def effective_capacitance(vtune, gate_amplitude, curve_vtune, curve_capacitance,
     return float(np.mean(shape(volts) * 2 * np.cos(theta) ** 2))
 
 
+def effective_conductance(vtune, gate_amplitude, curve_vtune, curve_conductance, samples=256):
+    """Large-signal loss of the varactor curve at vtune, averaged as effective_capacitance.
+
+    The varactor's loss is its charging current through the channel, which
+    follows dv/dt as the capacitive current does, so the same weight applies.
+    """
+    return effective_capacitance(vtune, gate_amplitude, curve_vtune, curve_conductance, samples)
+
+
 class Tank:
     """One band of the tank: inductance, capacitance against bank and vtune.
 
@@ -143,6 +152,12 @@ class Tank:
     def conductance(self, bank, vtune):
         curve = np.interp(vtune, self.curve_vtune, self.curve_conductance)
         return self.bank_conductance[bank] + curve
+
+    def oscillating_conductance(self, bank, vtune, swing):
+        """Loss with the varactor averaged over the gate swing, as its capacitance is."""
+        gate = self.gate_ratio * swing / 2
+        varactor = effective_conductance(vtune, gate, self.curve_vtune, self.curve_conductance)
+        return self.bank_conductance[bank] + varactor
 
     def resistance(self, bank, vtune):
         return 1.0 / self.conductance(bank, vtune)
@@ -192,6 +207,8 @@ def code_ranges(tanks, swing, vtune_low, vtune_high):
 def overlaps(ranges, order=None):
     """Overlap in Hz of each code with the next one up, in code order."""
     order = code_order() if order is None else order
+    if len(order) < 2:
+        raise ModelError(f"{len(order)} codes, no pair to overlap")
     missing = [code for code in order if code not in ranges]
     if missing:
         raise ModelError(f"no range for codes {missing}")
@@ -206,6 +223,166 @@ def overlaps(ranges, order=None):
 
 def least_overlap(ranges, order=None):
     return min(overlaps(ranges, order), key=lambda item: item[2])
+
+
+# ------------------------------------------------------------------------------
+# Tail current, swing and usable codes
+# ------------------------------------------------------------------------------
+# The search keeps the largest code whose swing stays at or below the target,
+# so it ends at the integer part of the needed code, the real code at which
+# the DAC gives the current that the tank needs. A code ending at 0 or 31 is
+# railed. A band and bank code is usable where the needed code lies from 1
+# to 30 over the whole vtune range, which leaves one code below full scale.
+
+DAC_CODES   = 32
+USABLE_LOW  = 1.0
+USABLE_HIGH = 30.0
+
+
+class Dac:
+    """Tail current of one band against the 5-bit code, code 0 carrying none."""
+
+    def __init__(self, currents):
+        self.currents = np.asarray(currents, dtype=float)
+        if self.currents.shape != (DAC_CODES,):
+            raise ModelError(f"the DAC needs {DAC_CODES} currents, not {self.currents.shape}")
+        finite("the DAC currents", self.currents)
+        if self.currents[0] < 0 or np.any(np.diff(self.currents) <= 0):
+            raise ModelError("the DAC current does not rise with the code")
+
+    def current(self, code):
+        if code != int(code) or not 0 <= code < DAC_CODES:
+            raise ModelError(f"{code} is not a 5-bit code")
+        return float(self.currents[int(code)])
+
+    def code_for(self, current):
+        """Real code at which the DAC gives current, linear between codes and past full scale."""
+        finite("the tail current", current)
+        if current <= 0:
+            raise ModelError(f"tail current {current} A is not positive")
+        top = self.currents[-1]
+        if current <= top:
+            return float(np.interp(current, self.currents, np.arange(DAC_CODES)))
+        return DAC_CODES - 1 + (current - top) / (top - self.currents[-2])
+
+
+class Drive:
+    """Differential swing of one band against tail current, tank loss and frequency.
+
+    V = a (I/G)^b (f/f_ref)^c. I/G sets the swing while the tails limit it,
+    and b falls below 1 as the swing grows and the pair saturates, so a law
+    holds only near the swing it was set at. c takes up what the AC loss
+    misses: at one code and bank the swing rises toward the top of vtune
+    faster than the AC loss falls (note on the model).
+    """
+
+    def __init__(self, scale, exponent, frequency_exponent=0.0, reference=1.0):
+        self.scale              = float(scale)
+        self.exponent           = float(exponent)
+        self.frequency_exponent = float(frequency_exponent)
+        self.reference          = float(reference)
+        finite("the drive law", self.scale, self.exponent, self.frequency_exponent,
+               self.reference)
+        if self.scale <= 0 or self.exponent <= 0 or self.reference <= 0:
+            raise ModelError(f"the swing must rise with the tail current "
+                             f"(scale {self.scale:.4g}, exponent {self.exponent:.4g})")
+
+    @classmethod
+    def through(cls, currents, conductances, swings, frequencies, exponent, least_spread=0.02):
+        """Law of the given exponent through runs.
+
+        With runs over least_spread or more of frequency, the scale and the
+        frequency exponent are a least-squares fit of ln V - b ln(I/G)
+        against ln f; otherwise the frequency exponent is 0 and the scale is
+        the geometric mean of the runs' V (I/G)^-b.
+        """
+        drive = np.asarray(currents, dtype=float) / np.asarray(conductances, dtype=float)
+        swings = np.asarray(swings, dtype=float)
+        frequencies = np.asarray(frequencies, dtype=float)
+        if not drive.shape == swings.shape == frequencies.shape or len(drive) < 1:
+            raise ModelError("the drive law needs one run or more")
+        finite("the drive runs", drive, swings, frequencies, exponent)
+        if (np.any(drive <= 0) or np.any(swings <= 0) or np.any(frequencies <= 0)
+                or exponent <= 0):
+            raise ModelError("the drive law needs positive currents, conductances, swings, "
+                             "frequencies and exponent")
+        reference = float(np.exp(np.mean(np.log(frequencies))))
+        level = np.log(swings) - exponent * np.log(drive)
+        if frequencies.max() / frequencies.min() < 1 + least_spread:
+            return cls(np.exp(np.mean(level)), exponent, 0.0, reference)
+        slope, intercept = np.polyfit(np.log(frequencies / reference), level, 1)
+        return cls(np.exp(intercept), exponent, slope, reference)
+
+    def swing(self, current, conductance, frequency):
+        return (self.scale * (current / conductance) ** self.exponent
+                * (frequency / self.reference) ** self.frequency_exponent)
+
+    def current_for(self, swing, conductance, frequency):
+        frequency_share = (frequency / self.reference) ** self.frequency_exponent
+        return conductance * (swing / (self.scale * frequency_share)) ** (1 / self.exponent)
+
+
+def secant_exponent(first, second, least_spread=0.02):
+    """d ln V / d ln(I/G) between two runs, each (current, conductance, swing)."""
+    (current_a, conductance_a, swing_a), (current_b, conductance_b, swing_b) = first, second
+    finite("the runs of the exponent", current_a, conductance_a, swing_a,
+           current_b, conductance_b, swing_b)
+    if min(current_a, conductance_a, swing_a, current_b, conductance_b, swing_b) <= 0:
+        raise ModelError("the runs of the exponent need positive values")
+    ratio = (current_b / conductance_b) / (current_a / conductance_a)
+    if abs(np.log(ratio)) < np.log(1 + least_spread):
+        raise ModelError(f"the runs of the exponent differ by {100 * (ratio - 1):.1f} % in I/G, "
+                         f"less than {100 * least_spread:.0f} %")
+    exponent = np.log(swing_b / swing_a) / np.log(ratio)
+    if exponent <= 0:
+        raise ModelError(f"the swing falls as the tail current rises (exponent {exponent:.3f})")
+    return float(exponent)
+
+
+def search_code(needed):
+    """Code at which a search for a needed code ends, held to the DAC's range."""
+    return int(np.clip(np.floor(needed), 0, DAC_CODES - 1))
+
+
+def is_usable(needed_codes):
+    needed_codes = np.asarray(needed_codes, dtype=float)
+    finite("the needed codes", needed_codes)
+    return bool(needed_codes.min() >= USABLE_LOW and needed_codes.max() <= USABLE_HIGH)
+
+
+def needed_codes(tank, dac, drive, bank, swing, vtunes):
+    """Needed code of one band and bank at each vtune."""
+    return np.array([dac.code_for(drive.current_for(
+        swing, tank.oscillating_conductance(bank, vtune, swing),
+        tank.frequency(bank, vtune, swing))) for vtune in vtunes])
+
+
+def tank_swing(tank, drive, bank, vtune, current, start, steps=50, tolerance=1e-6):
+    """Swing that the drive law gives at a tail current, with the tank's loss and
+    frequency at that swing."""
+    swing = float(start)
+    for _ in range(steps):
+        following = drive.swing(current, tank.oscillating_conductance(bank, vtune, swing),
+                                tank.frequency(bank, vtune, swing))
+        if abs(following - swing) <= tolerance * swing:
+            return following
+        swing = following
+    raise ModelError(f"the swing of bank {bank} at vtune {vtune:.3f} V does not settle")
+
+
+def usable_order(usable):
+    """Usable codes from the lowest to the highest, as code_order runs."""
+    return [code for code in code_order() if usable[code]]
+
+
+def binary_search(swing_at, target, bits=5):
+    """Largest code whose swing stays at or below target, decided from the MSB."""
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if swing_at(trial) <= target:
+            code = trial
+    return code
 
 
 # ------------------------------------------------------------------------------

@@ -18,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from analysis import figures, harmonics  # noqa: E402
 from analysis.harmonics import MeasureError  # noqa: E402
+from analysis.model import ModelError  # noqa: E402
 from analysis.rawfile import read_raw  # noqa: E402
 
 SIZE = (5.0, 3.2)
@@ -167,6 +168,14 @@ def tuning(spec, out):
     save(figure, out / "tuning_model.png")
 
 
+def fourth_or_gap(bench, parameters, mixing, tanks, fout):
+    """The model's p4 at fout, or NaN where no usable code reaches it, so the plot shows the gap."""
+    try:
+        return bench.fourth_at(parameters, mixing, tanks, fout, figures.TARGET_SWING)["p4_dbm"]
+    except bench.NoUsableCode:
+        return np.nan
+
+
 def sweep(spec, out):
     """Fourth harmonic against output frequency at the swing target, model."""
     bench = model_bench()
@@ -174,13 +183,12 @@ def sweep(spec, out):
     for corner, parameters in model_parameters(spec, bench).items():
         mixing = bench.mixing_for(parameters)
         tanks = bench.tanks_for(parameters)
-        levels = [bench.fourth_at(parameters, mixing, tanks, fout, figures.TARGET_SWING)["p4_dbm"]
-                  for fout in bench.SWEEP_GHZ]
+        levels = [fourth_or_gap(bench, parameters, mixing, tanks, fout) for fout in bench.SWEEP_GHZ]
         axes.plot(bench.SWEEP_GHZ, levels, color=COLOURS[corner], label=corner)
     axes.axhline(-28, color="grey", linewidth=0.8)
     axes.set_xlabel("output frequency, GHz")
     axes.set_ylabel("p4 into 50 ohm, dBm")
-    axes.set_title("Fourth harmonic at the swing target, model")
+    axes.set_title("Fourth harmonic at the calibrated code, model")
     axes.legend()
     save(figure, out / "p4_sweep_model.png")
 
@@ -207,6 +215,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (PlotError, MeasureError, OSError, KeyError, ValueError) as error:
+    except (PlotError, MeasureError, ModelError, OSError, KeyError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)

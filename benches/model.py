@@ -46,27 +46,45 @@ CHECK_STOP_NS  = 1.5
 CHECK_STEP_PS  = 0.5
 CHECK_PERIODS  = 20
 
-# oscillator runs: name, band, bank, code and vtune as a share of its range
-# (None: set by the model for POINT_GHZ). The codes are those that the fourth
-# bench calibrated at tt.
-CALIBRATION = (("low0",  0, 6, 20, 0.5),
-               ("point", 0, 0, 14, None),
-               ("low1",  1, 3, 16, 0.5),
-               ("high1", 1, 1, 16, 0.5))
-POINT_GHZ          = 24.0
-FREQUENCY_STOP_NS  = 1.2
-FREQUENCY_NS       = 0.5
-POINT_SETTLE_NS    = 2.0
-POINT_WINDOW_NS    = 1.5
-KICK_NS            = 0.05
-END_HARMONICS      = (2, 3, 4, 5)
-LOCK_LIMIT_DEG     = 10.0
+# tail DAC
+TAIL_IREF_A     = 50e-6
+DAC_RAMP_V      = 0.4
+DAC_RAMP_STEP_V = 0.04
+
+# calibration runs: band, then bank and vtune as a share of its range for
+# the first setting, which runs twice, and two more settings
+CALIBRATION = {0: ((4, 0.5), (1, 0.9), (7, 0.1)),
+               1: ((2, 0.5), (0, 0.9), (3, 0.1))}
+FIRST_CODE  = 16
+AIM_STEP    = 0.1
+FIRST_SLOPE = 0.6
+NEAR_TARGET = 0.25
+
+# oscillator runs
+# Kicks of 10 mA start the tanks near their final swing. With 1 mA kicks
+# band 1, bank 4, code 26 at ss_hot still grew at 1.5 ns (0.74 V of 0.94 V).
+KICK_MA          = 10.0
+KICK_NS          = 0.05
+SHORT_STOP_NS    = 1.8
+SHORT_WINDOW_NS  = 0.5
+POINT_SETTLE_NS  = 2.0
+POINT_WINDOW_NS  = 1.5
+STILL_SHARE      = 0.25
+END_HARMONICS    = (2, 3, 4, 5)
+LOCK_LIMIT_DEG   = 10.0
+
+# compared point and usable codes
+POINT_GHZ      = 24.0
+USABLE_VTUNES  = 9
 
 # sweep
-SWEEP_GHZ   = np.arange(84.0, 108.0001, 0.5)
-BAND_GROUPS = ((0, range(8)), (1, range(4)), (1, range(4, 8)))
+SWEEP_GHZ = np.arange(84.0, 108.0001, 0.5)
 
 ENDS = "v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)"
+
+
+class NoUsableCode(ModelError):
+    pass
 
 
 # ------------------------------------------------------------------------------
@@ -145,8 +163,8 @@ def kicks(frequency_ghz):
     """Kicks into I and then into Q a quarter period later, so that I leads Q."""
     quarter = 0.25 / frequency_ghz
     return "\n".join([
-        f"Ikick_i 0 xdut.ip PULSE(0 1m {KICK_NS:.5f}n 5p 5p 10p 1)",
-        f"Ikick_q 0 xdut.qp PULSE(0 1m {KICK_NS + quarter:.5f}n 5p 5p 10p 1)",
+        f"Ikick_i 0 xdut.ip PULSE(0 {KICK_MA}m {KICK_NS:.5f}n 5p 5p 10p 1)",
+        f"Ikick_q 0 xdut.qp PULSE(0 {KICK_MA}m {KICK_NS + quarter:.5f}n 5p 5p 10p 1)",
     ])
 
 
@@ -208,6 +226,46 @@ def tank_runs(env):
         misses += [tank.capacitance(7, vtune, 0.0) - capacitance(7, vtune) for vtune in ends]
         tanks[band] = tank
     return tanks, max(np.abs(misses))
+
+
+# ------------------------------------------------------------------------------
+# Tail DAC: operating points of the bias and the DAC
+# ------------------------------------------------------------------------------
+# As in tail_step, each tail sinks the joined emitters of an Nx = 6 pair with
+# its bases and collectors at vdd, the DC level of the oscillator's emitters.
+# Code 0 carries no current and is not run, because the npn13G2 self-heating
+# model stalls at zero current. Each code is read at the end of a DC sweep of
+# the supply from DAC_RAMP_V: a plain operating point after the code before it
+# failed at ss_hot (band 0, code 6), and the sweep converged at every code and
+# corner.
+
+def dac_tables(env):
+    """Tail current of the I tail at every code, one table a band."""
+    vdd = env["vdd"]
+    body = "\n".join([f"Vsupply vdd 0 {vdd}",
+                      f"Iref vdd iref dc {TAIL_IREF_A}",
+                      "Vband band 0 0",
+                      "xbias vdd 0 iref band vbn vbd hq_bias",
+                      "xtail vdd 0 ti tq vbn c4 c3 c2 c1 c0 hq_tail"]
+                     + [f"Vc{bit} c{bit} 0 0" for bit in range(5)]
+                     + ["Vmeter te ti 0",
+                        "xqi1 vdd vdd te 0 npn13G2 Nx=6",
+                        "xqi2 vdd vdd te 0 npn13G2 Nx=6",
+                        "xqq1 vdd vdd tq 0 npn13G2 Nx=6",
+                        "xqq2 vdd vdd tq 0 npn13G2 Nx=6"])
+    control = []
+    for band in (0, 1):
+        control.append(f"alter vband dc = {band * vdd}")
+        for code in range(1, model.DAC_CODES):
+            control += [f"alter vc{4 - index} dc = {bit * vdd}"
+                        for index, bit in enumerate(bits(code, 5))]
+            control += [f"dc vsupply {DAC_RAMP_V} {vdd} {DAC_RAMP_STEP_V}",
+                        "let itail = i(vmeter)[length(i(vmeter)) - 1]",
+                        f'echo "tail_{band}_{code} = $&itail"']
+    text, _ = spicerun.run("dac", "tail DAC at every code", env, body, "\n".join(control))
+    return {band: model.Dac([0.0] + [spicerun.printed(text, f"tail_{band}_{code}")
+                                     for code in range(1, model.DAC_CODES)])
+            for band in (0, 1)}
 
 
 # ------------------------------------------------------------------------------
@@ -347,6 +405,29 @@ def end_shape(time, ip, inn, frequency, periods, stop):
     return float(np.mean(dc)), shape
 
 
+def trial_swing(env, band, bank, code, vtune, guess_ghz):
+    """Swing of one trial code of the transistor search, from a short run of its own.
+
+    Tanks that have not started read the peak of their window, which lies
+    far below the target and so keeps the trial bit.
+    """
+    name = f"trial{code}"
+    control = "\n".join([f"save {ENDS} v(out)", f"tran 1p {SHORT_STOP_NS}n", f"write {name}.raw"])
+    body = "\n".join([top_body(env["vdd"], band, bank, code, vtune), kicks(guess_ghz)])
+    _, columns = spicerun.run(name, f"search trial, code {code}", env, body, control,
+                              raw=f"{name}.raw")
+    start, stop = (SHORT_STOP_NS - SHORT_WINDOW_NS) * 1e-9, SHORT_STOP_NS * 1e-9
+    time = columns["time"]
+    keep = (time >= start) & (time <= stop)
+    peak = float(np.max(np.abs(columns["v(xdut.ip)"][keep] - columns["v(xdut.in)"][keep])))
+    if peak < STILL_SHARE * figures.TARGET_SWING:
+        return peak
+    point = figures.operating_point(columns, start, stop)
+    if abs(point["iq_error_deg"]) > LOCK_LIMIT_DEG:
+        raise MeasureError(f"{name}: I/Q error {point['iq_error_deg']:.1f} deg, not locked")
+    return point["swing_v"]
+
+
 def oscillator_run(env, name, band, bank, code, vtune, guess_ghz, stop_ns, window_ns):
     vdd = env["vdd"]
     saved = f"{ENDS} v(xdut.xcore.gip) v(out)"
@@ -393,6 +474,83 @@ def calibrate(tanks, runs):
 
 
 # ------------------------------------------------------------------------------
+# Calibration runs and drive law
+# ------------------------------------------------------------------------------
+# Each band runs four times off the compared point. The first setting runs
+# at FIRST_CODE and again AIM_STEP past the target on the far side, which
+# gives the exponent of the drive law. The other two settings, one where the
+# tank loses least and one where it loses most, run at the code aimed at the
+# target. Runs are aimed with the tanks as the AC runs give them, before the
+# gate ratio is known.
+
+def drive_inputs(runs):
+    return ([run["current"] for run in runs], [run["conductance"] for run in runs],
+            [run["swing_v"] for run in runs], [run["f_ghz"] * 1e9 for run in runs])
+
+
+def drive_law(runs, exponent, swing):
+    """Law of a band through its runs within NEAR_TARGET of the swing target."""
+    near = [run for run in runs if abs(run["swing_v"] / swing - 1) <= NEAR_TARGET]
+    if not near:
+        raise ModelError(f"no run of band {runs[0]['band']} within {100 * NEAR_TARGET:.0f} % "
+                         f"of the swing target")
+    return model.Drive.through(*drive_inputs(near), exponent)
+
+
+def aimed_code(dac, tank, bank, vtune, law, swing):
+    """Code at which law gives swing at the setting, within 1 to 31."""
+    current = law.current_for(swing, tank.oscillating_conductance(bank, vtune, swing),
+                              tank.frequency(bank, vtune, swing))
+    return int(np.clip(round(dac.code_for(current)), 1, model.DAC_CODES - 1))
+
+
+def calibration_runs(env, tanks, dacs, swing):
+    """Calibration runs of both bands, with their tail current, and the exponent of each band."""
+    low, high = VTUNE_MARGIN, env["vdd"] - VTUNE_MARGIN
+    runs, exponents = [], {}
+    for band in (0, 1):
+        tank, dac = tanks[band], dacs[band]
+        settings = [(bank, low + share * (high - low)) for bank, share in CALIBRATION[band]]
+
+        def run_at(index, bank, vtune, code):
+            guess = tank.frequency(bank, vtune, swing) / 1e9
+            run = oscillator_run(env, f"cal{band}{index}", band, bank, code, vtune, guess,
+                                 SHORT_STOP_NS, SHORT_WINDOW_NS)
+            run.update(name=f"cal{band}{index}", current=dac.current(code),
+                       conductance=tank.oscillating_conductance(bank, vtune, run["swing_v"]))
+            return run
+
+        bank, vtune = settings[0]
+        first = run_at(0, bank, vtune, FIRST_CODE)
+        step = 1 + AIM_STEP if first["swing_v"] < swing else 1 - AIM_STEP
+        law = model.Drive.through(*drive_inputs([first]), FIRST_SLOPE)
+        code = aimed_code(dac, tank, bank, vtune, law, swing * step ** FIRST_SLOPE)
+        if code == FIRST_CODE:
+            code += 1 if step > 1 else -1
+        second = run_at(1, bank, vtune, code)
+        exponents[band] = model.secant_exponent(
+            (first["current"], first["conductance"], first["swing_v"]),
+            (second["current"], second["conductance"], second["swing_v"]))
+        own = [first, second]
+        for index, (bank, vtune) in enumerate(settings[1:], 2):
+            nearest = min(own, key=lambda run: abs(np.log(run["swing_v"] / swing)))
+            near = [run for run in own if abs(run["swing_v"] / swing - 1) <= NEAR_TARGET]
+            law = model.Drive.through(*drive_inputs(near or [nearest]), exponents[band])
+            own.append(run_at(index, bank, vtune, aimed_code(dac, tank, bank, vtune, law, swing)))
+        runs += own
+    return runs, exponents
+
+
+def drive_laws(tanks, runs, exponents, swing):
+    """Drive law of each band, with each run's loss from the calibrated tank at its swing."""
+    for run in runs:
+        run["conductance"] = tanks[run["band"]].oscillating_conductance(
+            run["bank"], run["vtune"], run["swing_v"])
+    return {band: drive_law([run for run in runs if run["band"] == band], exponents[band], swing)
+            for band in (0, 1)}
+
+
+# ------------------------------------------------------------------------------
 # Noise at the operating point
 # ------------------------------------------------------------------------------
 # KLU runs no .noise in this ngspice, so the deck returns to Sparse 1.3.
@@ -429,7 +587,10 @@ def flicker_corner(frequency, density, band=FLICKER_FIT):
                                            rcond=None)
     if white <= 0:
         raise MeasureError("the tail noise has no white floor in the flicker band")
-    return max(float(flicker / white), 0.0)
+    if flicker < 0:
+        raise MeasureError(f"the tail noise falls toward low frequency (flicker term "
+                           f"{flicker / white:.3e} Hz), no flicker corner")
+    return float(flicker / white)
 
 
 # ------------------------------------------------------------------------------
@@ -455,19 +616,38 @@ def tanks_for(parameters):
     return tanks
 
 
-def shape_at(parameters, band, frequency):
-    """End dc drop and harmonics of band at frequency, between its calibration runs."""
-    runs = [index for index, run_band in enumerate(parameters["run_band"]) if run_band == band]
-    if not runs:
-        raise ModelError(f"no calibration run in band {band}")
-    runs.sort(key=lambda index: parameters["run_frequency"][index])
-    grid = np.array([parameters["run_frequency"][index] for index in runs])
-    drop = np.interp(frequency, grid, [parameters["run_drop"][index] for index in runs])
+def dacs_for(parameters):
+    return {band: model.Dac(parameters[f"band{band}_dac"]) for band in (0, 1)}
+
+
+def drives_for(parameters):
+    return {band: model.Drive(*parameters[f"band{band}_drive"]) for band in (0, 1)}
+
+
+def shape_at(parameters, band, swing, vtune, target=figures.TARGET_SWING):
+    """End dc drop and harmonics of band at a swing and vtune, from its runs near target.
+
+    Each is a least-squares plane in swing and vtune. The ends' 2nd harmonic
+    turns and grows with vtune more than with the swing or the bank, so a
+    plane in swing alone missed it (note on the model).
+    """
+    runs = [index for index, run_band in enumerate(parameters["run_band"])
+            if run_band == band and abs(parameters["run_swing"][index] / target - 1) <= NEAR_TARGET]
+    basis = np.array([[1.0, parameters["run_swing"][index], parameters["run_vtune"][index]]
+                      for index in runs]).reshape(-1, 3)
+    if np.linalg.matrix_rank(basis) < 3:
+        raise ModelError(f"band {band} has {len(runs)} runs near the target, too few in swing "
+                         "and vtune for the end waveform")
+
+    def plane(values):
+        coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        return coefficients @ np.array([1.0, swing, vtune])
+
+    drop = plane(np.array([parameters["run_drop"][index] for index in runs]))
     shape = []
     for position, order in enumerate(END_HARMONICS):
         values = np.array([parameters["run_shape"][index][position] for index in runs])
-        value = (np.interp(frequency, grid, values.real)
-                 + 1j * np.interp(frequency, grid, values.imag))
+        value = plane(values.real) + 1j * plane(values.imag)
         shape.append((order, abs(value), np.degrees(np.angle(value))))
     return float(drop), tuple(shape)
 
@@ -476,44 +656,78 @@ def complex_shape(shape):
     return [ratio * np.exp(1j * np.radians(phase)) for _, ratio, phase in shape]
 
 
-def settle_setting(tanks, frequency, swing, vdd):
-    """Band, bank and vtune for a fundamental.
+def usable_codes(tanks, dacs, drives, swing, low, high):
+    """Needed code of every band and bank over the vtune range, and whether it is usable."""
+    vtunes = np.linspace(low, high, USABLE_VTUNES)
+    needed, usable = {}, {}
+    for band, bank in model.code_order():
+        needed[(band, bank)] = model.needed_codes(tanks[band], dacs[band], drives[band], bank,
+                                                  swing, vtunes)
+        usable[(band, bank)] = model.is_usable(needed[(band, bank)])
+    return needed, usable
 
-    The groups are tried in turn, as the fourth bench plans them: band 0,
-    then the four smaller banks of band 1, then its larger banks, which
-    below 25 GHz need more tail current than the DAC gives. Within a group
-    the setting with vtune nearest mid-range is taken.
+
+def setting_for(tanks, usable, frequency, swing, low, high):
+    """Usable band, bank and vtune that reach a fundamental, vtune nearest mid-range.
+
+    None where no usable code reaches it.
     """
-    low, high = VTUNE_MARGIN, vdd - VTUNE_MARGIN
     middle = (low + high) / 2
-    for band, banks in BAND_GROUPS:
-        options = []
-        for bank in banks:
-            vtune = tanks[band].vtune_for(bank, frequency, swing, low, high)
-            if vtune is not None:
-                options.append((abs(vtune - middle), band, bank, vtune))
-        if options:
-            _, band, bank, vtune = min(options)
-            return band, bank, vtune
-    raise ModelError(f"no band and bank reach {frequency / 1e9:.3f} GHz")
+    options = []
+    for band, bank in model.usable_order(usable):
+        vtune = tanks[band].vtune_for(bank, frequency, swing, low, high)
+        if vtune is not None:
+            options.append((abs(vtune - middle), band, bank, vtune))
+    if not options:
+        return None
+    _, band, bank, vtune = min(options)
+    return band, bank, vtune
+
+
+def predict(parameters, mixing, tanks, dacs, drives, band, bank, vtune, swing):
+    """Code that a search at the swing target ends on, its swing, fundamental and harmonics."""
+    vdd = float(parameters["vdd"])
+    tank = tanks[band]
+    conductance = tank.oscillating_conductance(bank, vtune, swing)
+    needed = dacs[band].code_for(drives[band].current_for(swing, conductance,
+                                                          tank.frequency(bank, vtune, swing)))
+    code = model.search_code(needed)
+    if code == 0:
+        raise ModelError(f"band {band}, bank {bank}: the search ends at code 0 "
+                         f"(needed code {needed:.2f})")
+    level = model.tank_swing(tank, drives[band], bank, vtune, dacs[band].current(code), swing)
+    conductance = tank.oscillating_conductance(bank, vtune, level)
+    frequency = tank.frequency(bank, vtune, level)
+    drop, shape = shape_at(parameters, band, level, vtune, swing)
+    ends = model.Ends(vdd - drop, level / 2, shape)
+    result = mixing.solve(ends, frequency)
+    result.update(band=band, bank=bank, vtune=vtune, needed=needed, code=code, swing=level,
+                  frequency=frequency, ends=ends, conductance=conductance)
+    return result
 
 
 def fourth_at(parameters, mixing, tanks, fout_ghz, swing):
+    """p4 at fout_ghz after a search at the swing target, on the usable code nearest mid-range."""
     vdd = float(parameters["vdd"])
+    low, high = VTUNE_MARGIN, vdd - VTUNE_MARGIN
+    dacs, drives = dacs_for(parameters), drives_for(parameters)
+    _, usable = usable_codes(tanks, dacs, drives, swing, low, high)
     frequency = fout_ghz * 1e9 / MULTIPLIER
-    band, bank, vtune = settle_setting(tanks, frequency, swing, vdd)
-    drop, shape = shape_at(parameters, band, frequency)
-    ends = model.Ends(vdd - drop, swing / 2, shape)
-    result = mixing.solve(ends, frequency)
-    result.update(band=band, bank=bank, vtune=vtune)
-    return result
+    setting = setting_for(tanks, usable, frequency, swing, low, high)
+    if setting is None:
+        raise NoUsableCode(f"no usable band and bank reach {frequency / 1e9:.3f} GHz")
+    return predict(parameters, mixing, tanks, dacs, drives, *setting, swing)
 
 
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
-def save_parameters(path, vdd, tanks, channel, network, runs):
+TANK_KEYS = ("inductance", "curve_vtune", "curve_capacitance", "curve_conductance",
+             "bank_capacitance", "bank_conductance", "gate_ratio", "offset")
+
+
+def save_parameters(path, vdd, tanks, dacs, drives, channel, network, runs):
     sources, terminal, current = channel
     arrays = {"vdd": vdd,
               "channel_source": sources, "channel_terminal": terminal, "channel_current": current,
@@ -521,19 +735,17 @@ def save_parameters(path, vdd, tanks, channel, network, runs):
               "network_impedance": network.impedance_table,
               "network_transfer": network.transfer_table,
               "run_band": np.array([run["band"] for run in runs]),
-              "run_frequency": np.array([run["f_ghz"] * 1e9 for run in runs]),
+              "run_swing": np.array([run["swing_v"] for run in runs]),
+              "run_vtune": np.array([run["vtune"] for run in runs]),
               "run_drop": np.array([vdd - run["end_dc"] for run in runs]),
               "run_shape": np.array([complex_shape(run["shape"]) for run in runs])}
     for band, tank in tanks.items():
         key = f"band{band}_"
-        arrays.update({key + "inductance": tank.inductance,
-                       key + "curve_vtune": tank.curve_vtune,
-                       key + "curve_capacitance": tank.curve_capacitance,
-                       key + "curve_conductance": tank.curve_conductance,
-                       key + "bank_capacitance": tank.bank_capacitance,
-                       key + "bank_conductance": tank.bank_conductance,
-                       key + "gate_ratio": tank.gate_ratio,
-                       key + "offset": tank.offset})
+        arrays.update({key + name: getattr(tank, name) for name in TANK_KEYS})
+        arrays[key + "dac"] = dacs[band].currents
+        arrays[key + "drive"] = np.array([drives[band].scale, drives[band].exponent,
+                                          drives[band].frequency_exponent,
+                                          drives[band].reference])
     np.savez(path, **arrays)
 
 
@@ -545,10 +757,8 @@ def load_parameters(path):
         raise ModelError(f"{path}: cannot read the model parameters ({error})") from error
     needed = ["vdd", "channel_source", "channel_terminal", "channel_current",
               "network_frequency", "network_impedance", "network_transfer",
-              "run_band", "run_frequency", "run_drop", "run_shape"]
-    needed += [f"band{band}_{name}" for band in (0, 1) for name in (
-        "inductance", "curve_vtune", "curve_capacitance", "curve_conductance",
-        "bank_capacitance", "bank_conductance", "gate_ratio", "offset")]
+              "run_band", "run_swing", "run_vtune", "run_drop", "run_shape"]
+    needed += [f"band{band}_{name}" for band in (0, 1) for name in TANK_KEYS + ("dac", "drive")]
     missing = [name for name in needed if name not in parameters]
     if missing:
         raise ModelError(f"{path}: no {' '.join(missing)}")
@@ -571,35 +781,22 @@ def network_figures(env, mixing):
     print(f"network_error_db = {max(np.abs(misses)):.3f}")
 
 
-def point_vtune(tank, bank, swing, low, high):
-    """vtune of the comparison point, at POINT_GHZ or the nearer end of the range.
+def point_setting(tanks, usable, swing, low, high):
+    """Setting of the compared point: POINT_GHZ on a usable code, else the nearest usable end.
 
-    Model and transistors are compared at the same setting, so a tank that
-    misses POINT_GHZ still gives a valid point; its frequency is printed.
+    Model and transistors are compared at the same setting, so a model that
+    reaches POINT_GHZ on no usable code still gives a valid point; its
+    frequency is printed.
     """
-    vtune = tank.vtune_for(bank, POINT_GHZ * 1e9, swing, low, high)
-    if vtune is not None:
-        return vtune
-    ends = [(abs(tank.frequency(bank, end, swing) - POINT_GHZ * 1e9), end) for end in (low, high)]
-    return min(ends)[1]
-
-
-def oscillator_runs(env, tanks, swing):
-    """Calibration runs and the transistor point, in the order of CALIBRATION."""
-    low, high = VTUNE_MARGIN, env["vdd"] - VTUNE_MARGIN
-    runs = []
-    for name, band, bank, code, share in CALIBRATION:
-        if share is None:
-            vtune = point_vtune(tanks[band], bank, swing, low, high)
-            stop, window = POINT_SETTLE_NS + POINT_WINDOW_NS, POINT_WINDOW_NS
-        else:
-            vtune = low + share * (high - low)
-            stop, window = FREQUENCY_STOP_NS, FREQUENCY_NS
-        guess = tanks[band].frequency(bank, vtune, swing) / 1e9
-        run = oscillator_run(env, name, band, bank, code, vtune, guess, stop, window)
-        run["name"] = name
-        runs.append(run)
-    return runs
+    frequency = POINT_GHZ * 1e9
+    setting = setting_for(tanks, usable, frequency, swing, low, high)
+    if setting is not None:
+        return setting
+    ends = [(abs(tanks[band].frequency(bank, end, swing) - frequency), band, bank, end)
+            for band, bank in model.usable_order(usable) for end in (low, high)]
+    if not ends:
+        raise ModelError("no band and bank code is usable")
+    return min(ends)[1:]
 
 
 def bench():
@@ -611,7 +808,7 @@ def bench():
     swing = figures.TARGET_SWING
     low, high = VTUNE_MARGIN, vdd - VTUNE_MARGIN
 
-    # coupling device, combining network, tank
+    # coupling device, combining network, tank, DAC
     channel = channel_table(env)
     sources, terminal, current = channel
     law = model.ChannelTable(sources, terminal, terminal, current)
@@ -622,53 +819,94 @@ def bench():
     tanks, additivity = tank_runs(env)
     print(f"tank_additivity_ff = {additivity * 1e15:.3f}")
     network_figures(env, mixing)
+    dacs = dac_tables(env)
+    for band, dac in dacs.items():
+        print(f"band{band}_full_scale_ma = {dac.current(model.DAC_CODES - 1) * 1e3:.3f}")
 
-    # calibration runs and transistor point
-    runs = oscillator_runs(env, tanks, swing)
+    # calibration runs: tank offset, gate ratio, drive law and end waveforms
+    runs, exponents = calibration_runs(env, tanks, dacs, swing)
     tanks, spreads = calibrate(tanks, runs)
+    drives = drive_laws(tanks, runs, exponents, swing)
+    for run in runs:
+        label = run["name"]
+        print(f"{label}_bank = {run['bank']}")
+        print(f"{label}_vtune_v = {run['vtune']:.4f}")
+        print(f"{label}_code = {run['code']}")
+        print(f"{label}_swing_v = {run['swing_v']:.4f}")
+        print(f"{label}_drive_miss_pct = "
+              f"{100 * (drives[run['band']].swing(run['current'], run['conductance'], run['f_ghz'] * 1e9) / run['swing_v'] - 1):.2f}")
     for band, tank in tanks.items():
         print(f"band{band}_inductance_ph = {tank.inductance * 1e12:.2f}")
         print(f"band{band}_offset_ff = {tank.offset * 1e15:.3f}")
         print(f"band{band}_offset_spread_ff = {spreads[band] * 1e15:.3f}")
         print(f"band{band}_gate_ratio = {tank.gate_ratio:.4f}")
+        print(f"band{band}_drive_exponent = {drives[band].exponent:.4f}")
+        print(f"band{band}_frequency_exponent = {drives[band].frequency_exponent:.4f}")
 
     # read back, so that the sweep can
     path = env["folder"] / PARAMETERS
-    save_parameters(path, vdd, tanks, channel, network, runs)
-    load_parameters(path)
+    save_parameters(path, vdd, tanks, dacs, drives, channel, network, runs)
+    parameters = load_parameters(path)
 
-    # code overlap at the swing target
+    # usable codes and their overlap at the swing target
+    needed, usable = usable_codes(tanks, dacs, drives, swing, low, high)
+    for band, bank in model.code_order():
+        print(f"needed_code_b{band}_k{bank} = {needed[(band, bank)].max():.2f}")
+        print(f"usable_b{band}_k{bank} = {int(usable[(band, bank)])}")
+    order = model.usable_order(usable)
+    print(f"usable_codes = {len(order)}")
     ranges = model.code_ranges(tanks, swing, low, high)
-    lower, _, least = model.least_overlap(ranges)
+    lower, upper, least = model.least_overlap(ranges, order)
     print(f"band_low_ghz = {ranges[(0, 7)][0] / 1e9:.4f}")
     print(f"band_high_ghz = {ranges[(1, 0)][1] / 1e9:.4f}")
-    print(f"overlap_band = {lower[0]}")
-    print(f"overlap_bank = {lower[1]}")
+    print(f"usable_low_ghz = {min(ranges[code][0] for code in order) / 1e9:.4f}")
+    print(f"usable_high_ghz = {max(ranges[code][1] for code in order) / 1e9:.4f}")
+    print(f"overlap_lower_band = {lower[0]}")
+    print(f"overlap_lower_bank = {lower[1]}")
+    print(f"overlap_upper_band = {upper[0]}")
+    print(f"overlap_upper_bank = {upper[1]}")
     print(f"code_overlap_mhz = {least / 1e6:.2f}")
 
-    # fourth harmonic and leakage against the transistor point
-    point = next(run for run in runs if run["name"] == "point")
-    frequency = point["f_ghz"] * 1e9
-    ends = model.Ends(point["end_dc"], point["swing_v"] / 2, point["shape"],
-                      point["q_swing_v"] / point["swing_v"], point["iq_error_deg"])
-    predicted = mixing.solve(ends, frequency)
-    print(f"point_fout_ghz = {MULTIPLIER * point['f_ghz']:.3f}")
-    print(f"point_vtune_v = {point['vtune']:.4f}")
-    print(f"point_swing_v = {point['swing_v']:.4f}")
-    print(f"point_iq_error_deg = {point['iq_error_deg']:.3f}")
+    # the model's calibrated point, complete before any transistor run of it
+    band, bank, vtune = point_setting(tanks, usable, swing, low, high)
+    predicted = predict(parameters, mixing, tanks, dacs, drives, band, bank, vtune, swing)
+    print(f"point_band = {band}")
+    print(f"point_bank = {bank}")
+    print(f"point_vtune_v = {vtune:.4f}")
+    print(f"model_needed_code = {predicted['needed']:.2f}")
+    print(f"model_code = {predicted['code']}")
+    print(f"model_swing_v = {predicted['swing']:.4f}")
+    print(f"model_fout_ghz = {MULTIPLIER * predicted['frequency'] / 1e9:.3f}")
     print(f"model_cmb_v = {predicted['source_v']:.4f}")
+    print(f"model_p4_dbm = {predicted['p4_dbm']:.3f}")
+
+    # transistor point at the code of its own search
+    def swing_at(code):
+        level = trial_swing(env, band, bank, code, vtune, POINT_GHZ)
+        print(f"trial_{code}_swing_v = {level:.4f}")
+        return level
+
+    code = model.binary_search(swing_at, swing)
+    if code == 0:
+        raise MeasureError("the transistor search ended at code 0")
+    point = oscillator_run(env, "point", band, bank, code, vtune, POINT_GHZ,
+                           POINT_SETTLE_NS + POINT_WINDOW_NS, POINT_WINDOW_NS)
+    print(f"point_code = {code}")
+    print(f"point_railed = {int(code == model.DAC_CODES - 1)}")
+    print(f"point_swing_v = {point['swing_v']:.4f}")
+    print(f"point_fout_ghz = {MULTIPLIER * point['f_ghz']:.3f}")
+    print(f"point_iq_error_deg = {point['iq_error_deg']:.3f}")
     for order in (2, 4, 6):
         print(f"point_p{order}_dbm = {point[f'p{order}_dbm']:.3f}")
-        print(f"model_p{order}_dbm = {predicted[f'p{order}_dbm']:.3f}")
     print(f"p4_error_db = {abs(predicted['p4_dbm'] - point['p4_dbm']):.3f}")
 
-    # phase noise at the point
-    band, bank, vtune = point["band"], point["bank"], point["vtune"]
-    density, corner = noise_run(env, band, bank, point["code"], vtune, frequency)
+    # phase noise at the model's point
+    density, corner = noise_run(env, band, bank, predicted["code"], vtune,
+                                predicted["frequency"])
     estimate = model.loaded_leeson(
-        OFFSET_HZ, frequency, tanks[band].inductance, tanks[band].conductance(bank, vtune),
-        model.coupling_conductance(law, ends, predicted["source_v"]), density,
-        point["swing_v"], temperature, corner)
+        OFFSET_HZ, predicted["frequency"], tanks[band].inductance, predicted["conductance"],
+        model.coupling_conductance(law, predicted["ends"], predicted["source_v"]), density,
+        predicted["swing"], temperature, corner)
     print(f"tank_q = {estimate['quality']:.3f}")
     print(f"coupling_conductance_ms = {estimate['coupling_s'] * 1e3:.4f}")
     print(f"noise_factor = {estimate['factor']:.2f}")
@@ -683,11 +921,12 @@ def bench():
 # ------------------------------------------------------------------------------
 
 def sweep(folders):
-    """p4 against fout at the swing target from each run folder's parameters."""
+    """p4 against fout after a search at the swing target, from each run folder's parameters."""
     failures = 0
     for folder in folders:
         print(f"==== {folder}")
-        print(f"{'fout_ghz':>9} {'band':>5} {'bank':>5} {'vtune_v':>8} {'cmb_v':>7} {'p4_dbm':>8}")
+        print(f"{'fout_ghz':>9} {'band':>5} {'bank':>5} {'vtune_v':>8} {'code':>5} "
+              f"{'swing_v':>8} {'cmb_v':>7} {'p4_dbm':>8}")
         try:
             parameters = load_parameters(Path(folder) / PARAMETERS)
             mixing = mixing_for(parameters)
@@ -704,7 +943,8 @@ def sweep(folders):
                 failures += 1
                 continue
             print(f"{fout:9.1f} {result['band']:5d} {result['bank']:5d} {result['vtune']:8.4f} "
-                  f"{result['source_v']:7.4f} {result['p4_dbm']:8.3f}")
+                  f"{result['code']:5d} {result['swing']:8.4f} {result['source_v']:7.4f} "
+                  f"{result['p4_dbm']:8.3f}")
     return 1 if failures else 0
 
 

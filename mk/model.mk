@@ -7,7 +7,7 @@
 .PHONY: sweep
 
 SWEEP_OUT     := build/model-sweep
-SWEEP_CORNERS := tt ss_cold ff_hot
+SWEEP_CORNERS := tt ss_cold ff_hot ss_hot ss_cold_bcs
 
 # ------------------------------------------------------------------------------
 # Block runs and sweep
@@ -15,8 +15,9 @@ SWEEP_CORNERS := tt ss_cold ff_hot
 # Each corner's block runs go through the model bench, one corner after the
 # other, so that one ngspice runs at a time. The model then reads the
 # parameters that each run left in its folder and prints p4 from 84 to
-# 108 GHz at the swing target. A failed corner or frequency stops nothing:
-# every log and row is printed, then make fails.
+# 108 GHz at the code that a search for the swing target ends on. A failed
+# corner, or a frequency that no usable code reaches, stops nothing: every
+# log and row is printed, then make fails.
 
 sweep: layout
 	@mkdir -p $(SWEEP_OUT); \

@@ -61,6 +61,20 @@ def test_operating_point_figures():
     assert point["p4_dbm"] == pytest.approx(10 * np.log10(0.02 ** 2 / 100 / 1e-3), abs=0.05)
 
 
+@pytest.mark.parametrize("second, sixth, rejection", [(0.002, 0.001, 20.0), (0.001, 0.002, 20.0),
+                                                     (0.0002, 0.002, 20.0), (0.002, 0.0002, 20.0)])
+def test_rejection_takes_the_larger_of_2nd_and_6th(second, sixth, rejection):
+    columns = record(0.0, 4e-9)
+    omega = 2 * np.pi * FREQUENCY
+    columns["v(out)"] = (second * np.cos(2 * omega * columns["time"])
+                         + 0.02 * np.cos(4 * omega * columns["time"])
+                         + sixth * np.cos(6 * omega * columns["time"]))
+    point = figures.operating_point(columns, 1e-9, 4e-9)
+    assert point["h26_rejection_db"] == pytest.approx(rejection, abs=0.05)
+    assert point["p4_dbm"] - point["p2_dbm"] == pytest.approx(20 * np.log10(0.02 / second), abs=0.05)
+    assert point["p4_dbm"] - point["p6_dbm"] == pytest.approx(20 * np.log10(0.02 / sixth), abs=0.05)
+
+
 def test_target_is_the_trip_target():
     assert figures.TARGET_SWING == pytest.approx(1.30)
 

@@ -353,6 +353,182 @@ def test_overlap_refuses_missing_or_falling_codes():
         model.overlaps(ranges)
 
 
+def test_overlap_skips_a_code_that_is_not_usable():
+    # without (0, 2) the codes on either side meet 0.8 GHz apart, 0.2 GHz short
+    usable = {code: True for code in model.code_order()}
+    usable[(0, 2)] = False
+    order = model.usable_order(usable)
+    assert (0, 2) not in order and len(order) == 15
+    lower, upper, least = model.least_overlap(ladder(), order)
+    assert least == pytest.approx(-0.2e9)
+    assert lower == (0, 3) and upper == (0, 1)
+
+
+def test_overlap_refuses_fewer_than_two_codes():
+    usable = {code: code == (1, 0) for code in model.code_order()}
+    with pytest.raises(ModelError):
+        model.least_overlap(ladder(), model.usable_order(usable))
+
+
+# ------------------------------------------------------------------------------
+# Tail DAC, drive law and usable codes
+# ------------------------------------------------------------------------------
+
+def linear_dac(lsb=0.5e-3):
+    return model.Dac(lsb * np.arange(32))
+
+
+def test_oscillating_loss_averages_the_varactor_curve():
+    volts = np.linspace(0.0, 1.2, 25)
+    # loss falls linearly with vtune, so the average over a symmetric swing is the middle value
+    lossy = model.Tank(400e-12, volts, np.full(25, 80e-15), 3e-3 - 1e-3 * volts, np.zeros(8),
+                       0.5e-3 * np.arange(8), gate_ratio=0.9)
+    assert lossy.oscillating_conductance(2, 0.6, 1.3) == pytest.approx(1e-3 + 3e-3 - 0.6e-3,
+                                                                       rel=1e-6)
+    assert lossy.oscillating_conductance(2, 0.6, 0.0) == pytest.approx(lossy.conductance(2, 0.6))
+    # a step in the loss between 0.55 and 0.6 V, read at its middle, averages its two levels
+    step = model.Tank(400e-12, volts, np.full(25, 80e-15), np.where(volts < 0.6, 3e-3, 1e-3),
+                      np.zeros(8), np.zeros(8), gate_ratio=1.0)
+    assert step.oscillating_conductance(0, 0.575, 1.0) == pytest.approx(2e-3, rel=0.02)
+
+
+def test_tank_swing_meets_the_drive_law():
+    # flat loss of 2 mS and V = 0.5 (I/G): 10 mA gives 2.5 V
+    tank = synthetic_tank()
+    assert model.tank_swing(tank, model.Drive(0.5, 1.0), 0, 0.6, 10e-3, 1.3) == pytest.approx(
+        2.5, rel=1e-5)
+
+
+def test_dac_code_for_a_current():
+    dac = linear_dac()
+    assert dac.code_for(7.25e-3) == pytest.approx(14.5)
+    assert dac.current(20) == pytest.approx(10e-3)
+    # past full scale the last step continues
+    assert dac.code_for(16.5e-3) == pytest.approx(33.0)
+
+
+def test_dac_of_a_bending_table():
+    # each code adds less than the one before, as the DAC leaves saturation
+    currents = 1e-3 * np.sqrt(np.arange(32))
+    dac = model.Dac(currents)
+    assert dac.code_for(1e-3 * np.sqrt(9)) == pytest.approx(9.0)
+    assert dac.code_for(1e-3 * (np.sqrt(9) + np.sqrt(10)) / 2) == pytest.approx(9.5)
+
+
+@pytest.mark.parametrize("currents", [np.arange(31) * 1e-3, np.arange(32)[::-1] * 1e-3,
+                                      np.where(np.arange(32) == 5, np.nan, np.arange(32) * 1e-3)])
+def test_dac_refuses_a_short_falling_or_garbled_table(currents):
+    with pytest.raises(ModelError):
+        model.Dac(currents)
+
+
+def test_dac_refuses_a_code_outside_five_bits():
+    with pytest.raises(ModelError):
+        linear_dac().current(32)
+    with pytest.raises(ModelError):
+        linear_dac().code_for(0.0)
+
+
+def on_law(drive, frequency):
+    """Swing of V = 0.4 (I/G)^0.5 (f / 20 GHz)^2."""
+    return 0.4 * drive ** 0.5 * (frequency / 20e9) ** 2
+
+
+def test_drive_law_through_runs_at_one_frequency():
+    # V = 0.4 (I/G)^0.5 needs I/G = 10.5625 V for 1.3 V
+    runs = ([18e-3, 24.5e-3, 9e-3], [2e-3, 2e-3, 1e-3], [1.2, 1.4, 1.2], [20e9] * 3)
+    drive = model.Drive.through(*runs, 0.5)
+    assert drive.scale == pytest.approx(0.4, rel=1e-9)
+    assert drive.frequency_exponent == 0.0
+    assert drive.current_for(1.3, 1.0, 20e9) == pytest.approx(10.5625, rel=1e-9)
+    assert drive.swing(16e-3, 1e-3, 20e9) == pytest.approx(1.6, rel=1e-9)
+    # two runs that need 9 and 16 V for one swing meet in their geometric mean, 12 V
+    apart = model.Drive.through([9e-3, 16e-3], [1e-3, 1e-3], [1.3, 1.3], [20e9] * 2, 0.5)
+    assert apart.current_for(1.3, 1.0, 20e9) == pytest.approx(12.0, rel=1e-9)
+
+
+def test_drive_law_takes_up_the_frequency():
+    drives, frequencies = np.array([9.0, 10.0, 12.0]), np.array([19e9, 20e9, 21e9])
+    drive = model.Drive.through(1e-3 * drives, [1e-3] * 3, on_law(drives, frequencies),
+                                frequencies, 0.5)
+    assert drive.frequency_exponent == pytest.approx(2.0, rel=1e-9)
+    assert drive.swing(16e-3, 1e-3, 22e9) == pytest.approx(on_law(16.0, 22e9), rel=1e-9)
+    assert drive.current_for(on_law(16.0, 18e9), 1e-3, 18e9) == pytest.approx(16e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("currents, conductances, swings, frequencies, exponent", [
+    ([], [], [], [], 0.5),
+    ([10e-3], [2e-3], [1.3], [20e9], 0.0),
+    ([10e-3], [-2e-3], [1.3], [20e9], 0.5),
+    ([10e-3], [2e-3], [np.nan], [20e9], 0.5),
+    ([10e-3], [2e-3], [1.3], [-20e9], 0.5),
+    ([10e-3, 12e-3], [2e-3, 2e-3], [1.3, 1.4], [20e9], 0.5),
+])
+def test_drive_law_refuses_no_runs_or_garbled_ones(currents, conductances, swings, frequencies,
+                                                   exponent):
+    with pytest.raises(ModelError):
+        model.Drive.through(currents, conductances, swings, frequencies, exponent)
+
+
+def test_secant_exponent_in_both_orders():
+    # V = 0.4 (I/G)^0.5 at I/G of 9 and 16 V
+    low, high = (9e-3, 1e-3, 1.2), (32e-3, 2e-3, 1.6)
+    assert model.secant_exponent(low, high) == pytest.approx(0.5)
+    assert model.secant_exponent(high, low) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("first, second", [
+    ((10e-3, 2e-3, 1.3), (10.1e-3, 2e-3, 1.31)),
+    ((10e-3, 2e-3, 1.4), (14e-3, 2e-3, 1.2)),
+    ((10e-3, 2e-3, 1.2), (14e-3, 2e-3, np.nan)),
+])
+def test_secant_exponent_refuses_close_falling_or_garbled_runs(first, second):
+    with pytest.raises(ModelError):
+        model.secant_exponent(first, second)
+
+
+def test_needed_codes_follow_the_conductance():
+    # V = 0.5 (I/G): 1.3 V needs I/G = 2.6 V, so 2 mS needs 5.2 mA, code 10.4
+    tank = synthetic_tank()
+    dac = linear_dac()
+    drive = model.Drive(0.5, 1.0)
+    codes = model.needed_codes(tank, dac, drive, 0, 1.3, [0.15, 0.6, 1.05])
+    assert codes == pytest.approx([10.4, 10.4, 10.4])
+    assert model.search_code(codes[0]) == 10
+
+
+@pytest.mark.parametrize("codes, usable", [
+    ([12.0, 30.0], True), ([30.0, 12.0], True), ([12.0, 30.2], False), ([30.2, 12.0], False),
+    ([0.9, 5.0], False), ([5.0, 0.9], False), ([1.0, 5.0], True),
+])
+def test_a_code_is_usable_from_1_to_30_over_the_range(codes, usable):
+    assert model.is_usable(codes) is usable
+
+
+def test_usable_refuses_a_garbled_code():
+    with pytest.raises(ModelError):
+        model.is_usable([12.0, np.nan])
+
+
+@pytest.mark.parametrize("needed, code", [(14.7, 14), (31.9, 31), (45.0, 31), (0.6, 0)])
+def test_search_code_is_the_integer_part_within_the_range(needed, code):
+    assert model.search_code(needed) == code
+
+
+@pytest.mark.parametrize("per_code, target, code", [
+    (0.05, 1.3, 26), (0.05, 1.32, 26), (0.0419, 1.3, 31), (1.0, 0.9, 0), (0.125, 1.625, 13),
+])
+def test_binary_search_keeps_the_largest_code_at_or_below_target(per_code, target, code):
+    trials = []
+
+    def swing_at(trial):
+        trials.append(trial)
+        return per_code * trial
+
+    assert model.binary_search(swing_at, target) == code
+    assert trials[0] == 16 and len(trials) == 5
+
+
 # ------------------------------------------------------------------------------
 # Phase noise
 # ------------------------------------------------------------------------------
@@ -431,6 +607,13 @@ def test_flicker_corner_of_a_known_spectrum():
         bench.flicker_corner(frequency[:2], density[:2])
 
 
+def test_flicker_corner_refuses_noise_that_falls_toward_low_frequency():
+    frequency = np.logspace(3, 8, 26)
+    density = 1e-17 * (1 - 5e2 / frequency)
+    with pytest.raises(MeasureError, match="flicker"):
+        bench.flicker_corner(frequency, density)
+
+
 EXTRACTED = """.subckt hq_core vdd vss ip in qp qn s1 s2
 X11 s1 qp ip vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=7.28p as=6.08p
 X69 qp in s2 vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p
@@ -483,6 +666,71 @@ def test_end_shape_of_a_known_waveform():
     assert orders[3][0] == pytest.approx(0.02, rel=1e-3)
     assert orders[3][1] == pytest.approx(np.degrees(-2.0), abs=0.1)
     assert orders[4][0] < 1e-4
+
+
+def shape_parameters(swings, vtunes, second, band=0):
+    shapes = [[ratio, 0.0, 0.0, 0.0] for ratio in second]
+    return {"run_band": np.full(len(swings), band), "run_swing": np.array(swings),
+            "run_vtune": np.array(vtunes), "run_drop": 0.01 * np.array(swings),
+            "run_shape": np.array(shapes, dtype=complex)}
+
+
+def test_end_shape_is_a_plane_through_the_runs_near_target():
+    # 2nd of 4 % - 10 % per volt of swing above 1.2 V + 4 % per volt of vtune above 0.5 V;
+    # the run at 0.6 V of swing stays out
+    swings, vtunes = [1.2, 1.4, 1.2, 1.3, 0.6], [0.5, 0.5, 0.9, 0.2, 0.5]
+    second = [0.04 - 0.1 * (swing - 1.2) + 0.04 * (vtune - 0.5)
+              for swing, vtune in zip(swings, vtunes)]
+    second[-1] = 0.5
+    drop, shape = bench.shape_at(shape_parameters(swings, vtunes, second), 0, 1.3, 0.75, 1.3)
+    assert drop == pytest.approx(0.013)
+    assert shape[0][0] == 2 and shape[0][1] == pytest.approx(0.04 - 0.01 + 0.01)
+    assert shape[0][2] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("swings, vtunes", [([1.2, 1.4, 0.6], [0.5, 0.6, 0.7]),
+                                            ([1.2, 1.4, 1.3], [0.5, 0.5, 0.5])])
+def test_end_shape_refuses_too_few_runs_or_one_vtune(swings, vtunes):
+    with pytest.raises(ModelError):
+        bench.shape_at(shape_parameters(swings, vtunes, [0.04] * 3), 0, 1.3, 0.6, 1.3)
+
+
+def run_at(current, conductance, swing, band=0):
+    return {"band": band, "current": current, "conductance": conductance, "swing_v": swing,
+            "f_ghz": 24.0}
+
+
+def test_drive_law_of_a_band_leaves_out_runs_far_from_target():
+    # the runs near 1.3 V need 6.76 V of I/G on V = 0.5 (I/G)^0.5; the run at 0.6 V would not
+    runs = [run_at(8e-3, 2e-3, 1.0), run_at(12.5e-3, 2e-3, 1.25), run_at(1e-3, 2e-3, 0.6)]
+    assert bench.drive_law(runs, 0.5, 1.3).current_for(1.3, 1.0, 24e9) == pytest.approx(6.76)
+    with pytest.raises(ModelError):
+        bench.drive_law(runs[2:], 0.5, 1.3)
+
+
+def ladder_tanks():
+    """Band 0 banks and band 1 banks on one synthetic tank each, band 1 a third higher."""
+    volts = np.linspace(0.0, 1.2, 25)
+    band0 = model.Tank(400e-12, volts, 100e-15 - 20e-15 * volts, np.full(25, 2e-3),
+                       4e-15 * np.arange(8), np.zeros(8))
+    band1 = model.Tank(225e-12, volts, 100e-15 - 20e-15 * volts, np.full(25, 2e-3),
+                       4e-15 * np.arange(8), np.zeros(8))
+    return {0: band0, 1: band1}
+
+
+def test_setting_takes_only_usable_codes():
+    tanks = ladder_tanks()
+    target = tanks[0].frequency(0, 0.6, 1.3)
+    usable = {code: True for code in model.code_order()}
+    band, bank, vtune = bench.setting_for(tanks, usable, target, 1.3, 0.15, 1.05)
+    assert (band, bank) == (0, 0) and vtune == pytest.approx(0.6, abs=1e-4)
+    usable[(0, 0)] = False
+    band, bank, vtune = bench.setting_for(tanks, usable, target, 1.3, 0.15, 1.05)
+    assert (band, bank) == (0, 1) and vtune > 0.6
+    usable = {code: False for code in model.code_order()}
+    assert bench.setting_for(tanks, usable, target, 1.3, 0.15, 1.05) is None
+    with pytest.raises(ModelError):
+        bench.point_setting(tanks, usable, 1.3, 0.15, 1.05)
 
 
 def test_parameters_refuse_a_missing_file_or_key(tmp_path):
