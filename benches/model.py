@@ -62,7 +62,7 @@ NEAR_TARGET = 0.25
 
 # oscillator runs
 # Kicks of 10 mA start the tanks near their final swing. With 1 mA kicks
-# band 1, bank 4, code 26 at ss_hot still grew at 1.5 ns (0.74 V of 0.94 V).
+# band 1, bank 4, code 26 at ss_hot still grew through 1.5 ns.
 KICK_MA          = 10.0
 KICK_NS          = 0.05
 SHORT_STOP_NS    = 1.8

@@ -96,7 +96,7 @@ Three longer records are make targets outside CI, and their results, failures to
 
 | Command | What it does |
 |---|---|
-| `make sweep` | the model's fourth harmonic against output frequency, 84 to 108 GHz in 0.5 GHz steps, at the three corners, from the model bench's block runs (about 9 minutes) |
+| `make sweep` | the model's fourth harmonic against output frequency, 84 to 108 GHz in 0.5 GHz steps, at the five corners, at the code that a search for the swing target ends on, from the model bench's block runs (not timed as a target; one model job takes 3 to 4.5 minutes) |
 | `make mismatch-ends` | the mismatch deck at the fourth bench's 84 and 108 GHz settings, ten fixed seeds at tt (about 11 minutes with three jobs) |
 | `make datasheet RUN=...` | fills the generated tables of this README and of `doc/datasheet.md`, and draws the datasheet's plots into `doc/plots/`, from the last `signoff run` in `build/signoff` |
 

@@ -1,6 +1,6 @@
 # Numpy model of the quadrature source
 
-The model in `analysis/model.py` predicts the tank tuning, the fourth harmonic that the coupling devices make as switching mixers, the 2nd and 6th harmonics that I/Q mismatch leaks, and the output phase noise. The command bench `benches/model.py` runs the short block simulations that set its parameters at the corner that signoff gives, runs one transistor point for comparison, and prints `code_overlap_mhz`, `p4_error_db` and `pn_10mhz_dbc` for the rows code_overlap, model_agreement and phase_noise. It also leaves the parameters in `parameters.npz` in its run folder, from which `make sweep` prints p4 against the output frequency. The paper cited below is Zhang et al., "85-to-127 GHz CMOS Signal Generation Using a Quadrature VCO With Passive Coupling and Broadband Harmonic Combining for Rotational Spectroscopy", IEEE Journal of Solid-State Circuits, 2015.
+The model in `analysis/model.py` predicts the tank tuning, the tail code that a search for the 1.30 V swing target ends on, the swing at that code, the fourth harmonic that the coupling devices make as switching mixers, and the output phase noise. The command bench `benches/model.py` runs short block simulations at the corner that signoff gives and sets the model's parameters from them. The model then decides which band and bank codes are usable and predicts a calibrated point. Only after that prediction is printed does the bench search the tail code of that point on the transistors and measure it. The bench prints `code_overlap_mhz`, `p4_error_db` and `pn_10mhz_dbc` for the rows code_overlap, model_agreement and phase_noise, and leaves its parameters in `parameters.npz`, from which `make sweep` prints p4 against output frequency. The paper cited below is Zhang et al., "85-to-127 GHz CMOS Signal Generation Using a Quadrature VCO With Passive Coupling and Broadband Harmonic Combining for Rotational Spectroscopy", IEEE Journal of Solid-State Circuits, 2015.
 
 ## 1 Equations
 
@@ -8,87 +8,137 @@ Each part of the model and the relation it rests on are listed below.
 
 | Part | Relation | Source |
 |---|---|---|
-| tank per band | fit of w Im(Y) = w^2 C - 1/L around the zero of Im(Y), L the median over the band, C = 1/(w0^2 L), R_p = 1/Re(Y) at w0, Q = R_p/(w0 L) | parallel RLC, textbook |
-| tank against code | C = C_bank(bank) + C_eff(vtune) + C_offset(band), G = G_bank(bank) + G_varactor(vtune) | additive parallel elements |
-| varactor in oscillation | C_eff = (1/pi) integral of C(vtune - a sin t) cos^2 t dt, a the gate amplitude | fundamental of i = C(v) dv/dt (describing function) |
-| code overlap | top of each code (vtune = VDD - 0.15 V) less the bottom of the next code up (vtune = 0.15 V), codes from band 0 bank 7 to band 1 bank 0 | definition |
-| end waveforms | equation (2) with the ends' own harmonics and an I/Q amplitude and phase error | paper, Sections III-B and III-C |
+| tank per band | fit of w Im(Y) = w^2 C - 1/L around the zero of Im(Y), L the median over the band, C = 1/(w0^2 L), G = Re(Y) at w0 | parallel RLC, textbook |
+| tank against code | C = C_bank(bank) + C_eff(vtune) + C_offset(band), G = G_bank(bank) + G_eff(vtune) | additive parallel elements |
+| varactor in oscillation | C_eff = (1/pi) integral of C(vtune - a sin t) cos^2 t dt, a the gate amplitude, and G_eff the same average of the varactor's loss | fundamental of i = C(v) dv/dt (describing function) |
+| tail DAC | I(code) of each band from DC runs, needed code n by linear interpolation between codes, past code 31 by its last step | block run |
+| drive law | V = a (I/G_eff)^b (f/f_ref)^c for each band, V the differential swing of the I tank | fitted on calibration runs, section 3 |
+| search | ends at the integer part of n, railed at 0 or 31 | the engine keeps the largest code below the trip |
+| usable code | 1 <= n <= 30 at each of 9 vtune points from 0.15 V to VDD - 0.15 V | section 4 |
+| code overlap | top of each usable code (vtune = VDD - 0.15 V) less the bottom of the next usable code up (vtune = 0.15 V), codes from band 0, bank 7 to band 1, bank 0 | definition |
+| end waveforms | equation (2) with harmonics 2 to 5 on each end, in perfect quadrature | paper, Sections III-B and III-C |
 | ideal switches | equations (3) to (8), and equation (9) in closed form from the Fourier series of sin(x) sgn(cos x) and abs(cos x) | paper, Sections III-B and III-C |
 | switch mixing | node held where the four channels carry no mean current, Norton current I_n of the sum and mean conductance G0, V_out(n) = H(nf) I_n / (G0 + 1/Z(nf)) | paper, Section III-B, and equation (4) for ideal switches |
 | phase noise | L = 10 log[2FkT/P_s (1 + (f0/(2 Q df))^2)(1 + f_c/df)], plus 20 log 4 for the fourth harmonic | Leeson, Proc. IEEE, 1966 |
 
 The channel law is a table of the coupling device's DC current against gate, drain and source voltage. Z and H are the combining network's impedance at the four sources driven together and its transfer to the 50 ohm load, from an AC run.
 
-ngspice has no periodic noise analysis, so F comes from `.noise` at the DC operating point at code 14. F is the tank-referred noise current over 4kT/R_p. Both devices of each pair conduct all the time at that point, where in oscillation they switch, so F is an estimate and not a periodic-noise result. The coupling devices are off at the DC point and add their in-phase fundamental conductance G_c (from the channel law) to the tank loss and 4kT G_c to the noise. f_c is the flicker corner of the noise on the I tail node.
+ngspice has no periodic noise analysis, so F comes from `.noise` at the DC operating point of the model's point. F is the tank-referred noise current over 4kT/R_p. Both devices of each pair conduct all the time at that point, where in oscillation they switch, so F is an estimate and not a periodic-noise result. The coupling devices are off at the DC point and add their in-phase fundamental conductance G_c (from the channel law) to the tank loss and 4kT G_c to the noise. f_c is the flicker corner of the noise on the I tail node. A fit that makes f_c negative fails the bench.
 
 ## 2 Block runs
 
-The bench runs the simulations below one after the other, each through the header and netlist that signoff gives. Times are those of the tt job in the run of section 3.
+The bench runs the simulations below one after the other, each through the header and netlist that signoff gives. Times are those of the tt job in the runs of section 5.
 
 | Run | Circuit | Analysis | Sets | Time (s) |
 |---|---|---|---|---|
 | channel | the coupling device on ip, qp and s1, as the netlist holds it | DC, gate and drain over VDD +/- 1 V, source over 17 levels | channel law | 1 |
-| network | core with ideal DC ends and tails off, source inductors, output inductors, 50 ohm | AC, 36 to 184 GHz, cmb held at the model's self-bias | Z, H | 1 |
-| tank | top at code 0, Q tank driven in quadrature | 68 AC sweeps: bank 0 at 25 vtune points, banks 1 to 7 at VDD/2, bank 7 at both vtune limits as a check | L, C and G against bank and vtune | 69 |
-| check110 to check150 | as network, ends driven by quadrature sines at 24 GHz | transient, 1.5 ns | none, a check of the mixing model | 20 |
-| low0, low1, high1 | top, band 0 bank 6 code 20, band 1 bank 3 and bank 1 code 16, vtune mid-range | transient, 1.2 ns | C offset, gate ratio, end harmonics | 55 |
-| point | top, band 0 bank 0 code 14, vtune from the model for 24 GHz | transient, 3.5 ns | C offset, end harmonics, the transistor p4 | 47 |
-| noise | top at the point's setting, Sparse 1.3 | .noise near f0, and 1 kHz to 100 MHz at tail_i | F, f_c | 3 |
+| network | core with ideal DC ends and tails off, source inductors, output inductors, 50 ohm | AC, 36 to 184 GHz, cmb held at the model's self-bias | Z, H | 0.5 |
+| tank | top at code 0, Q tank driven in quadrature | 68 AC sweeps: bank 0 at 25 vtune points, banks 1 to 7 at VDD/2, bank 7 at both vtune limits as a check | L, C and G against bank and vtune | 37 |
+| check110 to check150 | as network, ends driven by quadrature sines at 24 GHz | transient, 1.5 ns | none, a check of the mixing model | 11 |
+| dac | hq_bias and hq_tail, each tail into an Nx = 6 npn13G2 pair with bases and collectors at VDD, as in tail_step | DC sweep of the supply from 0.4 V to VDD at each code 1 to 31, both bands | I(code) of each band | 8 |
+| cal00 to cal13 | top, four runs a band at the settings of section 3 | transient, 1.8 ns, read over the last 0.5 ns | C offset, gate ratio, drive law, end waveforms | 104 |
+| trial | top at the model's point setting, one run a trial code | transient, 1.8 ns, read over the last 0.5 ns | the transistor search | 62 |
+| point | top at the point setting and the searched code | transient, 3.5 ns, read over the last 1.5 ns | the transistor p4 | 24 |
+| noise | top at the model's point setting and code, Sparse 1.3 | .noise near f0, and 1 kHz to 100 MHz at tail_i | F, f_c | 1 |
 
-KLU runs no `.noise` in this ngspice, so the noise deck, and the AC and DC decks, set `.options sparse` after the header. Five operating points of the top at tt took 6.0 s with Sparse 1.3 and 10.5 s with KLU. The codes are those that the fourth bench calibrated at tt, and are kept at every corner.
+KLU runs no `.noise` in this ngspice, so the noise deck, and the AC and DC decks, set `.options sparse` after the header. A plain operating point at each code of the dac run failed at ss_hot (band 0, code 6, after code 5) when the load npn13G2 stalled, while the supply sweep converged at every code and corner. Code 0 is not run and carries no current. The oscillator runs start from kicks of 10 mA into I and a quarter period later into Q. With the fourth bench's 1 mA kicks, band 1, bank 4, code 26 at ss_hot read 0.77 V over 1.0 to 1.5 ns, still growing toward its settled 0.94 V. With 10 mA it was within 0.3 % of that at 1.3 ns (hand runs of the bench's oscillator deck at ss_hot through a header written as signoff writes it, extracted core).
 
-## 3 Figures at each corner
+## 3 Calibration
 
-The figures below come from `make -o layout sweep SWEEP_OUT=build/helper_model/sweep` on the working tree of 3a29790, which ran the model bench at tt, ss_cold and ff_hot, one after the other, on the extracted core with the other blocks from their schematics. The second column says whether a figure comes from the model or from a simulation, and from which.
+The tank comes from the AC runs with the tails off. The oscillator runs then set what the AC runs cannot see, and none of them is the compared point. Each band runs four times: its first setting at code 16 and again at a code aimed 10 % of I/G past the target on the far side, which gives the drive law's exponent b, then two more settings at the code aimed at the target. Bank and vtune of each setting are listed below, vtune as a share of the range from 0.15 V to VDD - 0.15 V.
 
-| Figure | Kind | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| code_overlap_mhz | model | 870.67 | 590.44 | 1013.16 |
-| least overlap, lower code (band, bank) | model | 0, 7 | 0, 4 | 0, 0 |
-| band_low_ghz (band 0, bank 7, 0.15 V) | model | 20.289 | 19.974 | 20.605 |
-| band_high_ghz (band 1, bank 0, VDD - 0.15 V) | model | 29.083 | 28.612 | 29.355 |
-| band 0 inductance (pH) | AC run | 436.81 | 436.19 | 437.34 |
-| band 1 inductance (pH) | AC run | 347.42 | 351.62 | 346.05 |
-| band 0 C offset, spread (fF) | calibration runs | -0.03, 0.29 | 0.21, 0.24 | 0.70, 0.29 |
-| band 1 C offset, spread (fF) | calibration runs | 3.03, 0.12 | 3.12, 0.47 | 3.93, 0.02 |
-| tank_additivity_ff | AC run | 0.30 | 0.45 | 0.29 |
-| point output (GHz) | simulation | 96.084 | 96.250 | 95.738 |
-| point swing (V) | simulation | 1.275 | 1.220 | 1.308 |
-| point p4 (dBm) | simulation | -22.14 | -25.69 | -20.48 |
-| model p4 (dBm) | model | -21.43 | -25.14 | -20.26 |
-| p4_error_db | model against simulation | 0.71 | 0.55 | 0.23 |
-| point p2, p6 (dBm) | simulation | -87.8, -72.3 | -76.0, -69.0 | -86.7, -83.3 |
+| Band | First setting, two runs | Second setting | Third setting |
+|---|---|---|---|
+| 0 | bank 4, 0.5 | bank 1, 0.9 | bank 7, 0.1 |
+| 1 | bank 2, 0.5 | bank 0, 0.9 | bank 3, 0.1 |
 
-The CI run of 2026-12-21 on f6e4c7a, with the comparison point's vtune taken at the nearer end of the range where the model misses 24 GHz (it did not miss at any corner), gave the same code_overlap_mhz, p4_error_db and pn_10mhz_dbc to every printed digit.
-| model p2, p6 (dBm) | model | -89.9, -71.6 | -77.9, -72.6 | -84.8, -70.0 |
-| network_error_db (1.1 to 1.5 V) | model against simulation | 0.97 | 0.65 | 1.55 |
-| tank Q, loaded | model | 6.03 | 6.84 | 5.08 |
-| noise factor F | .noise and model | 12.85 | 12.93 | 13.64 |
-| flicker corner (MHz) | .noise | 1.08 | 1.14 | 1.00 |
-| pn_10mhz_dbc, fourth harmonic | model | -104.36 | -105.19 | -102.88 |
-| job time (s) | | 201 | 146 | 156 |
+The gate ratio and the capacitance offset of each band are the means over its four runs. The runs within 25 % of the target set the rest. The scale a and the frequency exponent c of the drive law are a least-squares fit of ln V - b ln(I/G_eff) against ln f. The end waveform at a swing and vtune is a least-squares plane in both through the same runs, for the dc level and for each harmonic of the end as a complex ratio to its fundamental.
 
-A tt job alone with a load average of 5 on 8 cores took 201 s as well (`signoff sim signoff/hasquad.toml model --corner tt`), so the time-out is set at 10 minutes.
+The drive law needs the frequency term because the swing follows more than the AC loss. At ss_hot, band 0, bank 0, code 16, the swing rose from 1.184 V at vtune 0.54 V to 1.272 V at 0.93 V, while the AC loss fell only from 1.970 to 1.934 mS. From 0.15 V to 0.54 V the AC loss fell by 10 % and the swing rose by only 2 % (same hand runs as in section 2). A version of the bench with I/G alone read the swing at ss_cold, band 0, bank 0, code 16 as 1.244 V where the transistors gave 1.302 V, 4.5 % low. The end waveform needs vtune because the ends' 2nd harmonic turns with it. A version with a line in the swing alone gave the ss_hot point a 2nd harmonic of 1.6 % at 154 degrees where its own ends carried 3.9 % at 73 degrees, and its p4 read 1.2 dB high from that alone (the point's `point.raw` post-processed by hand).
 
-The model is given the point's own end waveforms: swing, harmonics 2 to 5, Q over I and I/Q error. Without the ends' harmonics it reads -19.32 dBm at tt, 2.8 dB high, because the common-mode second harmonic of 4 % at the ends costs 2.9 dB of p4. The network checks drive pure sines, and the model falls short of them as the swing grows (by 1.0 dB at tt and 1.6 dB at ff_hot at 1.5 V), because the channel law holds no charge.
+## 4 Usable codes and the compared point
 
-## 4 Sweep
+A code is usable when a search at the swing target ends unrailed with a code to spare at every vtune. For each band and bank the model takes 9 vtune points from 0.15 V to VDD - 0.15 V. At each it finds the tail current that the drive law needs for 1.30 V with the tank's G_eff and frequency at that swing, and turns it into the needed code n with the DAC table of that band. The code is usable if n lies from 1 to 30 at all 9 points, so that code 31 always remains above the target. A code that is not usable drops out of the overlap, and the overlap between the usable codes on either side of it counts.
 
-`make sweep` prints p4 from 84 to 108 GHz in 0.5 GHz steps at the swing target of 1.30 V. For each frequency it takes band 0 where it reaches, then band 1 banks 0 to 3, then banks 4 to 7, with vtune nearest mid-range, and it interpolates the ends' harmonics between the calibration runs of the band. In the run of section 3 all 49 points of each corner gave a value, as summarised below.
+The compared point is the usable code that reaches 24 GHz (96 GHz output) at the target swing with vtune nearest mid-range, or the end of a usable code nearest 24 GHz where none reaches it. The model predicts its code as the integer part of n at that vtune, the swing there from the drive law, the fundamental from the tank at that swing, and p4 from the mixing model with the end waveform of section 3. The transistors are then searched at the same band, bank and vtune by a swing criterion, not by the comparator: from the MSB, each trial code runs on its own from the kicks for 1.8 ns, and a bit is kept when the swing read over the last 0.5 ns is at most 1.30 V. A trial whose tanks have not started reads the peak of its window, far below the target. The point runs at the searched code for 3.5 ns and is read over its last 1.5 ns. p4_error_db is the magnitude of the difference of the two p4 values.
 
-| Corner | Lowest p4 (dBm) | At (GHz) | Highest p4 (dBm) | Band 1 banks 4 to 7 serve (GHz) |
-|---|---|---|---|---|
-| tt | -21.22 | 84.0 | -19.06 | 99.0 to 101.0 |
-| ss_cold | -22.86 | 84.0 | -20.75 | 97.5 to 100.0 |
-| ff_hot | -20.38 | 96.0 | -18.39 | 100.0 to 101.5 |
+## 5 Figures at each corner
 
-The fourth bench plans no band 1 bank above 3, because there the DAC may not reach the swing target, and the sweep assumes it does.
+The figures below come from `signoff sim signoff/hasquad.toml model --corner C --out build/model-runs/C` at each of the five corners on commit 51af141, two jobs side by side, on the extracted core with the other blocks from their schematics. The needed code of each band and bank, the worst over vtune, is listed first. A code above 30 is not usable.
 
-## 5 Not done
+| Band, bank | tt | ss_cold | ff_hot | ss_hot | ss_cold_bcs |
+|---|---|---|---|---|---|
+| 0, 7 | 21.63 | 28.51 | 17.49 | 33.44 | 21.99 |
+| 0, 6 | 20.86 | 27.15 | 17.09 | 31.84 | 21.16 |
+| 0, 5 | 20.00 | 25.63 | 16.61 | 30.06 | 20.23 |
+| 0, 4 | 19.22 | 24.24 | 16.18 | 28.41 | 19.39 |
+| 0, 3 | 18.09 | 22.36 | 15.51 | 26.20 | 18.20 |
+| 0, 2 | 17.29 | 20.97 | 15.06 | 24.53 | 17.34 |
+| 0, 1 | 16.37 | 19.42 | 14.52 | 22.68 | 16.37 |
+| 0, 0 | 15.54 | 18.01 | 14.04 | 20.97 | 15.50 |
+| 1, 7 | 25.11 | 43.63 | 21.23 | 59.72 | 24.81 |
+| 1, 6 | 23.80 | 40.31 | 20.36 | 55.79 | 23.57 |
+| 1, 5 | 22.37 | 36.77 | 19.39 | 51.57 | 22.23 |
+| 1, 4 | 21.07 | 33.57 | 18.51 | 47.70 | 21.00 |
+| 1, 3 | 19.36 | 29.47 | 17.32 | 42.75 | 19.38 |
+| 1, 2 | 18.10 | 26.53 | 16.45 | 39.00 | 18.17 |
+| 1, 1 | 16.72 | 23.48 | 15.48 | 34.92 | 16.85 |
+| 1, 0 | 15.46 | 20.82 | 14.60 | 31.19 | 15.64 |
 
-- The model does not predict the swing from the tail code. Its inputs are the end swing and waveform shape.
-- The capacitance of the active devices in oscillation enters as one offset a band, from two runs a band at fixed codes. Away from tt these codes do not give the swing target.
-- The channel law has no charge, and the network is reduced to one common node at the four sources.
-- Phase noise is estimated at one point (96 GHz, band 0, bank 0) from `.noise` at the DC operating point, not from a periodic analysis.
-- No planted fault moves a model figure yet.
-- signoff/pending still lists the model and its two rows as not built.
+The figures of the rows and of the compared point are listed below.
+
+| Figure | tt | ss_cold | ff_hot | ss_hot | ss_cold_bcs |
+|---|---|---|---|---|---|
+| DAC full scale, band 0 and band 1 (mA) | 14.05, 26.51 | 10.87, 19.10 | 18.37, 33.85 | 12.03, 21.74 | 11.27, 20.56 |
+| usable codes | 16 | 12 | 16 | 5 | 16 |
+| usable codes cover (GHz) | 20.28 to 29.03 | 19.96 to 28.53 | 20.64 to 29.36 | 20.82 to 23.96 | 21.24 to 29.95 |
+| code_overlap_mhz | 874.66 | -652.85 | 1071.49 | 574.49 | 712.36 |
+| least overlap between (band, bank) | 0, 7 and 0, 6 | 0, 0 and 1, 3 | 0, 0 and 1, 7 | 0, 4 and 0, 3 | 0, 0 and 1, 7 |
+| point setting (band, bank, vtune) | 0, 0, 0.679 V | 0, 0, 0.713 V | 0, 0, 0.694 V | 0, 0, 0.930 V | 0, 1, 0.439 V |
+| model needed code | 14.15 | 16.04 | 13.19 | 18.24 | 15.48 |
+| model code, transistor code | 14, 14 | 16, 15 | 13, 13 | 18, 16 | 15, 15 |
+| model swing, transistor swing (V) | 1.293, 1.274 | 1.298, 1.263 | 1.291, 1.267 | 1.290, 1.272 | 1.277, 1.257 |
+| model output, transistor output (GHz) | 96.01, 96.00 | 96.00, 96.17 | 96.00, 95.91 | 95.84, 96.30 | 96.01, 95.77 |
+| model p4, transistor p4 (dBm) | -21.16, -22.21 | -22.29, -23.84 | -20.73, -21.66 | -23.56, -22.97 | -24.62, -26.35 |
+| p4_error_db | 1.053 | 1.551 | 0.933 | 0.593 | 1.733 |
+| drive law exponent b, band 0 and band 1 | 0.545, 0.458 | 0.627, 0.560 | 0.515, 0.390 | 0.618, 0.659 | 0.590, 0.580 |
+| worst calibration run off the drive law (%) | 1.49 | 1.43 | 1.70 | 2.58 | 1.21 |
+| network_error_db (1.1 to 1.5 V) | 0.969 | 0.650 | 1.552 | 0.635 | 0.575 |
+| tank Q, loaded | 5.81 | 6.39 | 5.23 | 6.48 | 6.18 |
+| noise factor F | 12.40 | 13.05 | 13.51 | 11.90 | 16.18 |
+| flicker corner (MHz) | 1.08 | 1.20 | 0.97 | 1.25 | 1.08 |
+| pn_10mhz_dbc, fourth harmonic | -104.48 | -105.41 | -102.92 | -104.31 | -104.27 |
+| job time (s) | 254 | 256 | 195 | 189 | 268 |
+
+code_overlap misses its limit at ss_cold. There band 1 needs codes 33.6 to 43.6 in banks 4 to 7, so band 0, bank 0 meets band 1, bank 3 with a gap of 653 MHz (24.32 to 24.97 GHz, 97.3 to 99.9 GHz at the output). At ss_hot the row's figure is positive but band 1 has no usable code at all (bank 0 needs 31.19), so the usable codes end at 23.96 GHz and nothing above about 95.8 GHz at the output is reached by an unrailed search. Both follow from the band split, which is to move. At ss_cold_bcs the usable codes start at 21.24 GHz, the tuning_low shortfall of that corner.
+
+model_agreement holds at every corner, with 1.73 dB the worst. The error splits into three parts, found by handing the mixing model the transistor point's own end waveform and then the model's end waveform at the point's swing and vtune (the bench's `point.raw` post-processed by hand, not part of the bench). They are listed below in dB of p4, model less transistors.
+
+| Part | tt | ss_cold | ff_hot | ss_hot | ss_cold_bcs |
+|---|---|---|---|---|---|
+| mixing, with the point's own ends | +0.64 | +0.22 | +0.42 | +0.70 | +1.15 |
+| mixing and the model's end waveform | +0.52 | +0.26 | +0.44 | -1.63 | +1.05 |
+| all, the model at its own code and swing | +1.05 | +1.55 | +0.93 | -0.59 | +1.73 |
+
+The rest is the swing. At tt, ff_hot and ss_cold_bcs both searches end on the same code, and the drive law reads the swing there 1.5 to 1.9 % high. At ss_cold the law reads code 16 at 1.298 V against the transistors' 1.304 V, which lies just above the target, so the transistor search ends one code lower, 3 % lower in swing. Near the target each percent of swing moves p4 by about 0.4 dB (tt, band 0, bank 0, codes 10, 16 and 22 in the hand runs of section 2). At ss_hot the point sits at the top of vtune (0.93 V), beyond the calibration runs (0.85 V at most). There the law needs code 18.24 where the transistors cross the target between codes 16 and 17, and the end waveform's plane carries the 2nd harmonic to 7.0 % against the point's 3.9 %, so the two errors cancel to 0.6 dB.
+
+The planted fault `tests/faults/inductor_inner_typo.patch` was applied to a scratch copy of commit 51af141 and the model bench run at tt (`signoff sim signoff/hasquad.toml model --corner tt`). code_overlap read -705.87 MHz between band 0, bank 0 and band 1, bank 7, with every code usable, so spec:code_overlap fails as the fault expects.
+
+## 6 Sweep
+
+`make sweep` runs the model bench at the five corners one after the other, then prints p4 from 84 to 108 GHz in 0.5 GHz steps. For each frequency it takes the usable code that reaches it at the target swing with vtune nearest mid-range, predicts the searched code and its swing as for the compared point, and prints p4 there. A frequency that no usable code reaches is printed as a failure and fails the target. The sweep step alone was run on the parameters of the runs of section 5 (`python3 benches/model.py sweep` on the five run folders), as summarised below.
+
+| Corner | Points with a value | Not reached (GHz) | Lowest p4 (dBm) | At (GHz) | Highest p4 (dBm) | Codes |
+|---|---|---|---|---|---|---|
+| tt | 49 | none | -22.32 | 84.5 | -18.89 | 14 to 23 |
+| ss_cold | 44 | 97.5 to 99.5 | -23.86 | 96.5 | -19.29 | 15 to 29 |
+| ff_hot | 49 | none | -22.42 | 84.5 | -18.80 | 12 to 20 |
+| ss_hot | 24 | 96.0 to 108.0 | -23.78 | 94.5 | -20.99 | 18 to 27 |
+| ss_cold_bcs | 47 | 84.0 to 84.5 | -25.88 | 87.0 | -21.68 | 13 to 23 |
+
+## 7 Not done
+
+- The drive law and the end waveform are fitted on eight oscillator runs a corner. They carry bank and vtune effects that the AC runs miss only as far as a frequency term and a plane in vtune take them up.
+- The channel law has no charge, and the network is reduced to one common node at the four sources. The network checks drive pure sines, and the model falls short of them as the swing grows (1.6 dB at ff_hot at 1.5 V).
+- The transistor search decides on the swing in short runs from the kicks, not on the comparator at the engine's timing, so the detector's offset is not part of the comparison.
+- Phase noise is estimated at one point from `.noise` at the DC operating point, not from a periodic analysis.
