@@ -221,8 +221,22 @@ def overlaps(ranges, order=None):
             for lower, upper in zip(order[:-1], order[1:])]
 
 
-def least_overlap(ranges, order=None):
-    return min(overlaps(ranges, order), key=lambda item: item[2])
+# The specification's range of the fundamental. The lowest usable code must
+# start below its bottom and the highest end above its top, so each end of the
+# range counts as a neighbour, named RANGE_END.
+SPAN_HZ   = (21.0e9, 27.0e9)
+RANGE_END = (-1, -1)
+
+
+def least_overlap(ranges, order=None, span=None):
+    """Least overlap in Hz, with the ends of span as neighbours where span is given."""
+    pairs = overlaps(ranges, order)
+    if span is not None:
+        order = code_order() if order is None else order
+        bottom, top = span
+        pairs = ([(RANGE_END, order[0], bottom - ranges[order[0]][0])] + pairs
+                 + [(order[-1], RANGE_END, ranges[order[-1]][1] - top)])
+    return min(pairs, key=lambda item: item[2])
 
 
 # ------------------------------------------------------------------------------

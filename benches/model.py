@@ -856,7 +856,7 @@ def bench():
     order = model.usable_order(usable)
     print(f"usable_codes = {len(order)}")
     ranges = model.code_ranges(tanks, swing, low, high)
-    lower, upper, least = model.least_overlap(ranges, order)
+    lower, upper, least = model.least_overlap(ranges, order, model.SPAN_HZ)
     print(f"band_low_ghz = {ranges[(0, 7)][0] / 1e9:.4f}")
     print(f"band_high_ghz = {ranges[(1, 0)][1] / 1e9:.4f}")
     print(f"usable_low_ghz = {min(ranges[code][0] for code in order) / 1e9:.4f}")

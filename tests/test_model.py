@@ -761,3 +761,24 @@ def test_loaded_leeson_adds_the_coupling_loss_and_noise():
     assert loaded["dbc"] - halved["dbc"] == pytest.approx(10 * np.log10(2), abs=0.01)
     with pytest.raises(ModelError):
         model.loaded_leeson(10e6, 24e9, 400e-12, -1e-3, 0.0, thermal, 1.3, 27.0)
+
+
+def test_overlap_counts_a_range_top_that_no_code_reaches():
+    # the ladder ends at 26.6 GHz, 0.4 GHz short of the top
+    lower, upper, least = model.least_overlap(ladder(), span=(21e9, 27e9))
+    assert least == pytest.approx(-0.4e9)
+    assert lower == (1, 0) and upper == model.RANGE_END
+
+
+def test_overlap_counts_a_range_bottom_that_no_code_reaches():
+    # the ladder starts at 20 GHz, 0.5 GHz above the bottom
+    lower, upper, least = model.least_overlap(ladder(), span=(19.5e9, 26.5e9))
+    assert least == pytest.approx(-0.5e9)
+    assert lower == model.RANGE_END and upper == (0, 7)
+
+
+def test_overlap_with_a_missing_band_ends_short_of_the_top():
+    usable = {code: code[0] == 0 for code in model.code_order()}
+    lower, upper, least = model.least_overlap(ladder(), model.usable_order(usable),
+                                              span=(20e9, 27e9))
+    assert upper == model.RANGE_END and least == pytest.approx(23.4e9 - 27e9)
