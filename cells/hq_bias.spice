@@ -33,15 +33,15 @@ xmd   vbn   vbn   vss  vss  sg13_lv_nmos  w=60u   l=0.13u ng=12  as=18p    ad=18
 * ------------------------------------------------------------------------------
 * Full scale that follows the band
 * ------------------------------------------------------------------------------
-* Band 0 needs about half of band 1's tail current for the same swing, so in
-* band 0 a second diode, a copy of xmd, shares the 1.5 mA leg and halves the
-* DAC's full scale. Band 0 then calibrates near code 14 with steps of about
-* 3 % of swing, and band 1 keeps all of its headroom. The gate of xmh stays
-* on vbn in both bands, so a band change moves no gate charge; only its drain
-* is switched. xsh drops about 40 mV at 0.75 mA, which leaves xmh in
-* saturation. A band change moves vbn within a fraction of a nanosecond
+* Band 0 needs less tail current than band 1 for the same swing, so in band 0
+* a second diode, a third of xmd's width, shares the leg and sets the DAC's
+* full scale to 0.75 of band 1's. Band 0 then calibrates on finer codes than
+* band 1, while its low end still searches unrailed at ss_hot (note on the
+* band plan). The gate of xmh stays on vbn in both bands, so a band change
+* moves no gate charge; only its drain is switched. xsh drops a few tens of
+* mV at 0.47 mA, which leaves xmh in saturation. A band change moves vbn within a fraction of a nanosecond
 * (16 mS of each diode into the DAC gates), far inside the engine's restart.
-xmh   vbh   vbn   vss  vss  sg13_lv_nmos  w=35u   l=0.13u ng=7   as=10.5p  ad=10.5p  ps=74u   pd=74u
+xmh   vbh   vbn   vss  vss  sg13_lv_nmos  w=20u   l=0.13u ng=4   as=6p     ad=6p     ps=42u   pd=42u
 xsh   vbn   bandb vbh  vss  sg13_lv_nmos  w=40u   l=0.13u ng=8   as=12p    ad=12p    ps=86u   pd=86u
 xbip  bandb band  vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u ng=1   as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 xbin  bandb band  vss  vss  sg13_lv_nmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
