@@ -10,6 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: build
 
 include mk/engine.mk
+include mk/fourth.mk
 include mk/layout.mk
 include mk/mismatch.mk
 include mk/model.mk

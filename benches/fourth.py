@@ -2,7 +2,7 @@
 # fourth.py   Fourth harmonic at a target output frequency
 # ==============================================================================
 
-import math
+import json
 import os
 import re
 import sys
@@ -29,17 +29,20 @@ def engine_parameter(name, path=ENGINE):
 
 
 # search timing
-# The clock starts at 2 ns, so that the first decision falls on the first
-# rising edge that leaves a trial's settling time after 2 ns allowed for
-# lock. Both tanks lock within about 0.7 ns of the kicks, and the lock check
-# holds the bench to it.
+# Each trial code runs on its own from the kicks. The clock's first rising
+# edge, where the comparator evaluates, comes SETTLE_CYCLES cycles after the
+# start, as long as the engine lets a trial code settle, and dec is read at
+# the falling edge after it. The first trial must hold lock from
+# LOCK_ALLOWANCE_NS, the time in which a code step settles the swing.
 SETTLE_CYCLES     = engine_parameter("SETTLE_CYCLES")
 CLOCK_NS          = 4.0
 CLOCK_DELAY_NS    = 2.0
 LOCK_ALLOWANCE_NS = 2.0
 LOCK_PERIODS      = 4
 LOCK_RATIO        = (0.95, 1.05)
-TAIL_NS           = 1.0
+DEC_UNCLEAR       = (0.25, 0.75)
+CODE_BITS         = 5
+FULL_SCALE        = (1 << CODE_BITS) - 1
 
 # frequency and measurement
 # A frequency run stops at 1.2 ns: the tanks run steady from about 0.7 ns,
@@ -57,32 +60,18 @@ NOMINAL_CODE      = 16
 VTUNE_MARGIN      = 0.15
 KICK_NS           = 0.05
 
-# band, bank and the fundamental each serves in the frequency plan
-# The setting planned nearest the target is taken first. Band 1 below 25 GHz
-# needs more tail current than the DAC gives for the swing target, so its
-# larger banks are left out.
-PLAN_GHZ = {(0, 7): 20.5, (0, 6): 21.0, (0, 5): 21.4, (0, 4): 21.9,
-            (0, 3): 22.4, (0, 2): 22.8, (0, 1): 23.3, (0, 0): 23.8,
-            (1, 3): 25.3, (1, 2): 26.1, (1, 1): 27.0, (1, 0): 28.0}
+# band and bank settings of the frequency plan
+# Band 1 below 25 GHz needs more tail current than the DAC gives for the
+# swing target, so its banks 4 to 7 are left out.
+PLAN = ((0, 7), (0, 6), (0, 5), (0, 4), (0, 3), (0, 2), (0, 1), (0, 0),
+        (1, 3), (1, 2), (1, 1), (1, 0))
 
-# band and bank, then GHz at five vtune points from the low end to the high end
-# From 1.2 ns runs at tt, 1.2 V and the nominal code: a first guess of vtune
-# that each run rescales to the corner.
-CURVE_GHZ = {(0, 7): (20.15, 20.43, 20.74, 21.02, 21.24),
-             (0, 6): (20.44, 20.73, 21.05, 21.34, 21.57),
-             (0, 5): (20.77, 21.07, 21.41, 21.71, 21.95),
-             (0, 4): (21.09, 21.41, 21.75, 22.07, 22.32),
-             (0, 3): (21.52, 21.85, 22.21, 22.55, 22.81),
-             (0, 2): (21.87, 22.22, 22.59, 22.94, 23.22),
-             (0, 1): (22.28, 22.64, 23.03, 23.39, 23.69),
-             (0, 0): (22.67, 23.05, 23.45, 23.82, 24.14),
-             (1, 3): (25.16, 25.64, 26.26, 26.80, 27.17),
-             (1, 2): (25.64, 26.15, 26.78, 27.34, 27.74),
-             (1, 1): (26.19, 26.74, 27.40, 27.98, 28.39),
-             (1, 0): (26.73, 27.31, 27.99, 28.59, 29.03)}
+# GHz of every band and bank at five vtune points, written by make fourth-plan
+CURVE_FILE   = Path(__file__).resolve().parent / "fourth_curves.json"
+CURVE_POINTS = 5
 
 TANKS = "v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)"
-SEARCH_SAVED = f"{TANKS} v(dec)"
+TRIAL_SAVED = f"{TANKS} v(out) v(xdut.det) v(xdut.ref) v(dec)"
 GATE_SAVED = ("v(vtune) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) "
               "v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)")
 MEASURE_SAVED = (f"{TANKS} v(xdut.icp) v(xdut.icn) v(xdut.qcp) v(xdut.qcn) "
@@ -117,12 +106,12 @@ def kick_times_ns(target_ghz):
     return KICK_NS, KICK_NS + 0.25 / target_ghz
 
 
-def body(vdd, band, bank, code, vtune, target_ghz):
+def body(vdd, band, bank, code, vtune, target_ghz, clock_delay_ns=CLOCK_DELAY_NS):
     bank_bits = bits(bank, 3)
-    code_bits = bits(code, 5)
+    code_bits = bits(code, CODE_BITS)
     kick_i, kick_q = kick_times_ns(target_ghz)
     lines = [
-        f".param vdd={vdd} vtune_v={vtune:.5f} clk_delay={CLOCK_DELAY_NS}n",
+        f".param vdd={vdd} vtune_v={vtune:.5f} clk_delay={clock_delay_ns}n",
         f".param band={band} bank2={bank_bits[0]} bank1={bank_bits[1]} bank0={bank_bits[2]}",
         ".param " + " ".join(f"code{4 - index}={bit}" for index, bit in enumerate(code_bits)),
         "Vdd vdd 0 {vdd}",
@@ -176,15 +165,43 @@ def error_pct(f_ghz, target_ghz):
     return 100.0 * (f_ghz - target_ghz) / target_ghz
 
 
-def curve(setting, low, high, scale=1.0, curves=CURVE_GHZ):
+# ------------------------------------------------------------------------------
+# Frequency plan
+# ------------------------------------------------------------------------------
+
+def read_curves(path=CURVE_FILE):
+    """GHz at CURVE_POINTS vtune points for each band and bank, from the generated table."""
+    try:
+        text = Path(path).read_text()
+        table = json.loads(text)
+        if not text.startswith('{"generated"'):
+            raise MeasureError(f"{path}: the first line does not say how it was generated")
+        if table["code"] != NOMINAL_CODE:
+            raise MeasureError(f"{path}: made at code {table['code']}, not {NOMINAL_CODE}")
+        curves = {}
+        for row in table["curves"]:
+            setting = (int(row["band"]), int(row["bank"]))
+            if setting in curves:
+                raise MeasureError(f"{path}: band and bank {setting} twice")
+            curves[setting] = tuple(float(value) for value in row["ghz"])
+            if len(curves[setting]) != CURVE_POINTS or not np.all(np.diff(curves[setting]) > 0):
+                raise MeasureError(f"{path}: the curve of band and bank {setting} "
+                                   f"is not {CURVE_POINTS} rising frequencies")
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: {error!r}") from error
+    return curves
+
+
+def curve(setting, low, high, scale=1.0, curves=None):
     """vtune and GHz of the curve of setting, evenly spread from low to high, scaled."""
+    curves = read_curves() if curves is None else curves
     ghz = scale * np.array(curves[setting], dtype=float)
     if len(ghz) < 2 or not np.all(np.diff(ghz) > 0):
         raise MeasureError(f"the curve of band and bank {setting} is not rising frequencies")
     return np.linspace(low, high, len(ghz)), ghz
 
 
-def curve_vtune(setting, target_ghz, low, high, scale=1.0, curves=CURVE_GHZ):
+def curve_vtune(setting, target_ghz, low, high, scale=1.0, curves=None):
     """vtune at which the scaled curve reaches target_ghz, None where it does not."""
     volts, ghz = curve(setting, low, high, scale, curves)
     if not ghz[0] <= target_ghz <= ghz[-1]:
@@ -192,31 +209,48 @@ def curve_vtune(setting, target_ghz, low, high, scale=1.0, curves=CURVE_GHZ):
     return float(np.interp(target_ghz, ghz, volts))
 
 
-def curve_slope(setting, vtune, low, high, scale=1.0, curves=CURVE_GHZ):
+def curve_slope(setting, vtune, low, high, scale=1.0, curves=None):
     """GHz per volt of the scaled curve on the step that holds vtune."""
     volts, ghz = curve(setting, low, high, scale, curves)
     step = int(np.clip(np.searchsorted(volts, vtune) - 1, 0, len(volts) - 2))
     return slope((volts[step], ghz[step]), (volts[step + 1], ghz[step + 1]))
 
 
-def choose_setting(target_ghz, low, high, scale, tried, plan=PLAN_GHZ, curves=CURVE_GHZ):
-    """Untried band and bank planned nearest target_ghz whose scaled curve reaches it, and that vtune."""
+def choose_setting(target_ghz, low, high, scale, tried, plan=PLAN, curves=None):
+    """Untried band and bank of the plan whose scaled curve reaches target_ghz, and that vtune.
+
+    Band 0 is taken wherever it reaches, because it needs less tail current.
+    Within the band, the setting whose curve leaves the most room to both
+    of its ends is taken, so that a corner's shift still keeps the target.
+    """
+    curves = read_curves() if curves is None else curves
+    missing = [setting for setting in plan if setting not in curves]
+    if missing:
+        raise MeasureError(f"no curve for band and bank {' '.join(map(str, missing))}")
     guesses = {setting: curve_vtune(setting, target_ghz, low, high, scale, curves)
                for setting in plan if setting not in tried}
     reached = {setting: vtune for setting, vtune in guesses.items() if vtune is not None}
     if not reached:
         raise MeasureError(f"no untried band and bank reach {target_ghz:.3f} GHz")
-    setting = min(reached, key=lambda key: abs(plan[key] * scale - target_ghz))
+
+    band = min(setting[0] for setting in reached)
+
+    def room(setting):
+        ghz = curve(setting, low, high, scale, curves)[1]
+        return min(target_ghz - ghz[0], ghz[-1] - target_ghz)
+
+    setting = max((setting for setting in reached if setting[0] == band), key=room)
     return setting, reached[setting]
 
 
-def tune(env, target_ghz, plan=PLAN_GHZ, curves=CURVE_GHZ):
+def tune(env, target_ghz, plan=PLAN, curves=None):
     """Band, bank, vtune, runs and GHz per volt for target_ghz, from at most TUNE_RUNS runs.
 
     Each run rescales the curves to the corner, and a second run on one
     setting steps along the secant of the two. Where a step would leave the
     vtune range, one run at that end decides whether the setting reaches.
     """
+    curves = read_curves() if curves is None else curves
     low, high = VTUNE_MARGIN, env["vdd"] - VTUNE_MARGIN
     scale = 1.0
     tried = set()
@@ -250,62 +284,112 @@ def tune(env, target_ghz, plan=PLAN_GHZ, curves=CURVE_GHZ):
 # Tail code search
 # ------------------------------------------------------------------------------
 
-def first_evaluation_ns(settle_cycles=SETTLE_CYCLES):
-    """First rising edge that leaves the lock allowance and a trial's settling time."""
-    edges = math.ceil((LOCK_ALLOWANCE_NS + settle_cycles * CLOCK_NS - CLOCK_DELAY_NS) / CLOCK_NS)
-    return CLOCK_DELAY_NS + edges * CLOCK_NS
+def trial_times_ns(settle_cycles=SETTLE_CYCLES):
+    """Rising edge at which the comparator evaluates a trial, and the falling edge that reads it."""
+    evaluation = settle_cycles * CLOCK_NS
+    if evaluation <= LOCK_ALLOWANCE_NS:
+        raise MeasureError(f"{settle_cycles} settling cycles leave no time after the "
+                           f"{LOCK_ALLOWANCE_NS} ns allowed for lock")
+    return evaluation, evaluation + CLOCK_NS / 2
 
 
-def sample_times_ns(settle_cycles=SETTLE_CYCLES):
-    """Falling edges at which the five decisions are read, MSB first."""
-    first = first_evaluation_ns(settle_cycles) + CLOCK_NS / 2
-    return [first + position * (settle_cycles + 1) * CLOCK_NS for position in range(5)]
+def binary_search(decide, bits=CODE_BITS):
+    """Code that the engine's search ends on, where decide(trial) is true for dec high.
 
-
-def apply_times_ns(settle_cycles=SETTLE_CYCLES):
-    """Rising edges after the five reads, at which the next trials and then the searched code apply."""
-    return [sample + CLOCK_NS / 2 for sample in sample_times_ns(settle_cycles)]
-
-
-def search_control(vdd, settle_cycles=SETTLE_CYCLES):
-    """Control block that holds the first trial, 10000, then decides each bit from the MSB.
-
-    Returns the block, the time the searched code applies and the stop time.
+    Each trial sets the next bit down from the MSB, and the bit is kept
+    where dec is low, the swing at or below the trip.
     """
-    samples = sample_times_ns(settle_cycles)
-    applies = apply_times_ns(settle_cycles)
-    stop_ns = applies[-1] + TAIL_NS
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        if not decide(trial):
+            code = trial
+    return code
 
-    lines = [f"save {SEARCH_SAVED}"]
-    lines += [f"stop when time = {time:.4f}n" for pair in zip(samples, applies) for time in pair]
-    lines += [f"tran 1p {stop_ns:.4f}n", f"let code = {NOMINAL_CODE}"]
-    for bit in reversed(range(5)):
-        lines += [f"* decision on bit {bit}",
-                  "let decision = v(dec)[length(v(dec)) - 1]",
-                  "resume",
-                  "* next code at the rising edge",
-                  f"if decision > {vdd / 2}",
-                  f"  alter vcode{bit} dc = 0",
-                  f"  let code = code - {1 << bit}",
-                  "end"]
-        if bit > 0:
-            lines += [f"alter vcode{bit - 1} dc = {vdd}", f"let code = code + {1 << (bit - 1)}"]
-        lines.append("resume")
-    lines += ["echo \"searched_code = $&code\"", "write search.raw"]
-    return "\n".join(lines), applies[-1], stop_ns
+
+def trial_run(env, band, bank, code, vtune, target_ghz):
+    """Record of one trial code from its own kicks, up to the read of its decision."""
+    evaluation, read = trial_times_ns()
+    name = f"trial{code}"
+    control = "\n".join([f"save {TRIAL_SAVED}", f"tran 1p {read}n", f"write {name}.raw"])
+    _, columns = spicerun.run(name, f"trial of code {code}", env,
+                              body(env["vdd"], band, bank, code, vtune, target_ghz, evaluation),
+                              control, raw=f"{name}.raw")
+    return columns
+
+
+def value_at(columns, name, time):
+    if name not in columns:
+        raise MeasureError(f"the trial record lacks {name}")
+    times = columns["time"]
+    if not times[0] <= time <= times[-1] + 1e-13:
+        raise MeasureError(f"the trial record ends at {times[-1] * 1e9:.4f} ns, "
+                           f"before {time * 1e9:.4f} ns")
+    return float(np.interp(time, times, columns[name]))
+
+
+def decision(columns, read, vdd):
+    """True where dec is high at the read, the swing above the trip."""
+    level = value_at(columns, "v(dec)", read) / vdd
+    low, high = DEC_UNCLEAR
+    if low < level < high:
+        raise MeasureError(f"dec at {level * vdd:.3f} V at {read * 1e9:.2f} ns, neither low nor high")
+    return level >= high
+
+
+def trial_figures(columns, vdd, settle_cycles=SETTLE_CYCLES):
+    """Decision, det minus ref at the evaluating edge, swing and frequency of a trial.
+
+    The swing is read over the window of the neighbour runs and the frequency
+    over the end of the run. A tank that did not start leaves them None.
+    """
+    evaluation, read = (time * 1e-9 for time in trial_times_ns(settle_cycles))
+    figures_of = {"high": decision(columns, read, vdd),
+                  "margin_v": (value_at(columns, "v(xdut.det)", evaluation)
+                               - value_at(columns, "v(xdut.ref)", evaluation)),
+                  "swing_v": None, "f_ghz": None, "why": None}
+    try:
+        figures_of["swing_v"] = figures.operating_point(
+            columns, MEASURE_SETTLE_NS * 1e-9, (MEASURE_SETTLE_NS + NEIGHBOUR_NS) * 1e-9)["swing_v"]
+        figures_of["f_ghz"] = tank_frequency_ghz(columns, read - FREQUENCY_NS * 1e-9, read)
+    except MeasureError as error:
+        figures_of["why"] = str(error)
+    return figures_of
 
 
 def search(env, band, bank, vtune, target_ghz):
-    """Searched code and the record of the run."""
-    vdd = env["vdd"]
-    control, _, stop_ns = search_control(vdd)
-    text, columns = spicerun.run("search", "tail code search", env,
-                                 body(vdd, band, bank, NOMINAL_CODE, vtune, target_ghz),
-                                 control, raw="search.raw")
-    code = spicerun.printed(text, "searched_code")
-    if code != int(code) or not 0 <= code <= 31:
-        raise MeasureError(f"searched code {code} is not a 5-bit code")
-    return int(code), columns, stop_ns
+    """Searched code, and the figures of each trial by its code.
+
+    The first trial must be locked before its decision, as the whole
+    circuit must be before the engine's first decision.
+    """
+    evaluation, _ = trial_times_ns()
+    kicked = kick_times_ns(target_ghz)[1] * 1e-9
+    trials = {}
+
+    def decide(code):
+        columns = trial_run(env, band, bank, code, vtune, target_ghz)
+        if not trials:
+            check_lock(columns, kicked, evaluation * 1e-9,
+                       (evaluation - LOCK_ALLOWANCE_NS) * 1e-9)
+        trials[code] = trial_figures(columns, env["vdd"])
+        return trials[code]["high"]
+
+    return binary_search(decide), trials
+
+
+def trial_value(trials, code, name):
+    """A figure of a trial run, which must have been read."""
+    if trials[code][name] is None:
+        raise MeasureError(f"no {name} from the trial of code {code}: {trials[code]['why']}")
+    return trials[code][name]
+
+
+def rail_margin_codes(code):
+    """Codes between the searched code and the nearer end of the DAC's range."""
+    if code != int(code) or not 0 <= code <= FULL_SCALE:
+        raise MeasureError(f"code {code} is not a {CODE_BITS}-bit code")
+    return min(int(code), FULL_SCALE - int(code))
 
 
 # ------------------------------------------------------------------------------
@@ -358,7 +442,7 @@ def check_lock(columns, start, evaluation, settle):
 
 def neighbour_codes(code):
     """Codes one step above and below code, within the DAC's range."""
-    return [neighbour for neighbour in (code + 1, code - 1) if 0 <= neighbour <= 31]
+    return [neighbour for neighbour in (code + 1, code - 1) if 0 <= neighbour <= FULL_SCALE]
 
 
 def measure_run(env, band, bank, code, vtune, target_ghz, index):
@@ -371,16 +455,20 @@ def measure_run(env, band, bank, code, vtune, target_ghz, index):
     return columns, figures.operating_point(columns, start, stop), (start, stop)
 
 
-def neighbour_swings(env, band, bank, code, vtune, target_ghz):
-    """Swing at each code one step from code, each from its own kick.
+def neighbour_swings(env, band, bank, code, vtune, target_ghz, trials):
+    """Swing at each code one step from code at the search's vtune, each from its own kick.
 
+    A trial run of a neighbour already holds its swing over the same window.
     A code step inside a running oscillator left ngspice short of
-    convergence at ss_cold and stopped the tank, so each neighbour starts
-    as the measurement does and is read over the end of the same settling.
+    convergence at ss_cold and stopped the tank, so any other neighbour
+    starts from its kicks as the trials do.
     """
     stop_ns = MEASURE_SETTLE_NS + NEIGHBOUR_NS
     swings = {}
     for neighbour in neighbour_codes(code):
+        if neighbour in trials:
+            swings[neighbour] = trial_value(trials, neighbour, "swing_v")
+            continue
         name = f"neighbour{neighbour}"
         control = "\n".join([f"save {TANKS} v(out)", f"tran 1p {stop_ns}n",
                              f"write {name}.raw"])
@@ -395,10 +483,10 @@ def neighbour_swings(env, band, bank, code, vtune, target_ghz):
 def retune(env, band, bank, code, target_ghz, searched, gain):
     """Runs at the searched code until the tank is within tolerance, at most RETUNE_RUNS.
 
-    searched is (vtune, GHz) at the end of the search and gain the GHz per
-    volt of the nominal code. While the last point is more than NEAR_PCT
-    from the target, the next run is a frequency run, a third as long as a
-    measurement run; the last run is always a measurement run.
+    searched is (vtune, GHz) at the searched code before any retuning and
+    gain the GHz per volt of the nominal code. While the last point is more
+    than NEAR_PCT from the target, the next run is a frequency run, a third
+    as long as a measurement run; the last run is always a measurement run.
     """
     low, high = VTUNE_MARGIN, env["vdd"] - VTUNE_MARGIN
     points = [searched]
@@ -472,17 +560,23 @@ def main():
 
     band, bank, vtune, tune_runs, gain = tune(env, target)
 
-    code, columns, stop_ns = search(env, band, bank, vtune, target)
-    kicked = kick_times_ns(target)[1] * 1e-9
-    check_lock(columns, kicked, first_evaluation_ns() * 1e-9, SETTLE_CYCLES * CLOCK_NS * 1e-9)
-    searched = (vtune, tank_frequency_ghz(columns, (stop_ns - FREQUENCY_NS) * 1e-9, stop_ns * 1e-9))
+    code, trials = search(env, band, bank, vtune, target)
+    print(f"trials at band {band}, bank {bank}, vtune {vtune:.4f} V:")
+    for trial, figures_of in trials.items():
+        swing = "none" if figures_of["swing_v"] is None else f"{figures_of['swing_v']:.4f} V"
+        print(f"  code {trial:2d}: dec {'high' if figures_of['high'] else 'low '}, "
+              f"det - ref {1e3 * figures_of['margin_v']:+7.2f} mV, swing {swing}")
+    neighbours = neighbour_swings(env, band, bank, code, vtune, target, trials)
+    if code in trials:
+        searched = (vtune, trial_value(trials, code, "f_ghz"))
+    else:
+        searched = (vtune, frequency_run(env, "searched", band, bank, code, vtune, target))
 
     vtune, columns, point, (start, stop), retune_runs = retune(env, band, bank, code, target,
                                                               searched, gain)
     vce_max, emitter_min = stress(columns, start, stop)
     gate_max = gate_stress(columns, start, stop)
     fout_actual = 4 * point["f_ghz"]
-    neighbours = neighbour_swings(env, band, bank, code, vtune, target)
 
     print(f"p4_dbm = {point['p4_dbm']:.3f}")
     print(f"iq_error_deg = {point['iq_error_deg']:.3f}")
@@ -503,6 +597,7 @@ def main():
     print(f"bank = {bank}")
     print(f"vtune_v = {vtune:.4f}")
     print(f"code = {code}")
+    print(f"rail_margin_codes = {rail_margin_codes(code)}")
     print(f"tuning_runs = {tune_runs + retune_runs}")
 
     if abs(error_pct(fout_actual, fout)) > TOLERANCE_PCT:
