@@ -66,6 +66,9 @@ KICK_NS           = 0.05
 PLAN = ((0, 7), (0, 6), (0, 5), (0, 4), (0, 3), (0, 2), (0, 1), (0, 0),
         (1, 3), (1, 2), (1, 1), (1, 0))
 
+# room to both ends of a curve, about the tuning range's spread over the corners
+ROOM_PCT = 2.0
+
 # GHz of every band and bank at five vtune points, written by make fourth-plan
 CURVE_FILE   = Path(__file__).resolve().parent / "fourth_curves.json"
 CURVE_POINTS = 5
@@ -219,9 +222,10 @@ def curve_slope(setting, vtune, low, high, scale=1.0, curves=None):
 def choose_setting(target_ghz, low, high, scale, tried, plan=PLAN, curves=None):
     """Untried band and bank of the plan whose scaled curve reaches target_ghz, and that vtune.
 
-    Band 0 is taken wherever it reaches, because it needs less tail current.
-    Within the band, the setting whose curve leaves the most room to both
-    of its ends is taken, so that a corner's shift still keeps the target.
+    Band 0 is taken wherever it reaches, and within the band the smallest
+    bank that leaves ROOM_PCT to both ends of its curve, because a smaller
+    band or bank needs less tail current. Where no bank leaves that room,
+    the one that leaves the most is taken.
     """
     curves = read_curves() if curves is None else curves
     missing = [setting for setting in plan if setting not in curves]
@@ -234,12 +238,14 @@ def choose_setting(target_ghz, low, high, scale, tried, plan=PLAN, curves=None):
         raise MeasureError(f"no untried band and bank reach {target_ghz:.3f} GHz")
 
     band = min(setting[0] for setting in reached)
+    candidates = sorted(setting for setting in reached if setting[0] == band)
 
     def room(setting):
         ghz = curve(setting, low, high, scale, curves)[1]
         return min(target_ghz - ghz[0], ghz[-1] - target_ghz)
 
-    setting = max((setting for setting in reached if setting[0] == band), key=room)
+    roomy = [setting for setting in candidates if room(setting) >= ROOM_PCT / 100 * target_ghz]
+    setting = roomy[0] if roomy else max(candidates, key=room)
     return setting, reached[setting]
 
 
@@ -383,6 +389,13 @@ def trial_value(trials, code, name):
     if trials[code][name] is None:
         raise MeasureError(f"no {name} from the trial of code {code}: {trials[code]['why']}")
     return trials[code][name]
+
+
+def searched_point(env, band, bank, code, vtune, target_ghz, trials):
+    """vtune and GHz at the searched code before retuning, from its trial where it had one."""
+    if code in trials:
+        return vtune, trial_value(trials, code, "f_ghz")
+    return vtune, frequency_run(env, "searched", band, bank, code, vtune, target_ghz)
 
 
 def rail_margin_codes(code):
@@ -567,10 +580,7 @@ def main():
         print(f"  code {trial:2d}: dec {'high' if figures_of['high'] else 'low '}, "
               f"det - ref {1e3 * figures_of['margin_v']:+7.2f} mV, swing {swing}")
     neighbours = neighbour_swings(env, band, bank, code, vtune, target, trials)
-    if code in trials:
-        searched = (vtune, trial_value(trials, code, "f_ghz"))
-    else:
-        searched = (vtune, frequency_run(env, "searched", band, bank, code, vtune, target))
+    searched = searched_point(env, band, bank, code, vtune, target, trials)
 
     vtune, columns, point, (start, stop), retune_runs = retune(env, band, bank, code, target,
                                                               searched, gain)

@@ -41,13 +41,6 @@ def test_stress_takes_the_worst_pair_either_way(first_high):
     assert emitter == pytest.approx(0.20)
 
 
-def test_search_samples_every_bit_once():
-    control, last, stop = fourth.search_control(1.2)
-    assert control.count("resume") == 10
-    assert control.count("let decision") == 5
-    assert stop > last
-
-
 def test_supply_power_of_a_known_current():
     time = np.linspace(0, 1e-9, 101)
     columns = {"time": time, "i(vdd)": np.full_like(time, -0.02)}

@@ -2,6 +2,7 @@
 # test_fourth.py   Search timing, lock check and gate stress of the fourth bench
 # ==============================================================================
 
+import json
 import re
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import fourth  # noqa: E402
+import fourth_plan  # noqa: E402
 
 from analysis import harmonics  # noqa: E402
 from analysis.harmonics import MeasureError  # noqa: E402
@@ -56,112 +58,217 @@ def test_bench_reads_the_engine_in_the_project():
 
 
 # ------------------------------------------------------------------------------
-# Search schedule
+# Trial timing
 # ------------------------------------------------------------------------------
 
-def edge_phase(time_ns):
-    """Time since the last rising clock edge."""
-    return (time_ns - fourth.CLOCK_DELAY_NS) % fourth.CLOCK_NS
+IO = Path(__file__).resolve().parent.parent / "benches" / "include" / "io.inc"
+
+
+@pytest.mark.parametrize("settle, evaluation, read", [(1, 4.0, 6.0), (2, 8.0, 10.0), (3, 12.0, 14.0)])
+def test_trial_times_known_answers(settle, evaluation, read):
+    assert fourth.trial_times_ns(settle) == pytest.approx((evaluation, read))
 
 
 @pytest.mark.parametrize("settle", [1, 2, 3, 4])
-def test_each_trial_is_applied_at_a_rising_edge_and_held_as_in_the_engine(settle):
-    clock = fourth.CLOCK_NS
-    samples = fourth.sample_times_ns(settle)
-    applies = fourth.apply_times_ns(settle)
-    assert len(samples) == len(applies) == 5
-    for sample, applied in zip(samples, applies):
-        assert edge_phase(sample) == pytest.approx(clock / 2)
-        assert edge_phase(applied) == pytest.approx(0.0)
-        assert applied - sample == pytest.approx(clock / 2)
-    assert np.allclose(np.diff(applies), (settle + 1) * clock)
-    for applied, read in zip(applies, samples[1:]):
-        assert read - applied == pytest.approx(settle * clock + clock / 2)
+def test_trial_settles_as_long_as_the_engine_allows(settle):
+    evaluation, read = fourth.trial_times_ns(settle)
+    # the engine applies a trial on a rising edge and evaluates settle edges later
+    assert evaluation == pytest.approx(settle * fourth.CLOCK_NS)
+    assert evaluation > fourth.LOCK_ALLOWANCE_NS
+    assert read - evaluation == pytest.approx(fourth.CLOCK_NS / 2)
 
 
-@pytest.mark.parametrize("settle, samples, applies", [
-    (1, [8.0, 16.0, 24.0, 32.0, 40.0], [10.0, 18.0, 26.0, 34.0, 42.0]),
-    (2, [12.0, 24.0, 36.0, 48.0, 60.0], [14.0, 26.0, 38.0, 50.0, 62.0]),
-])
-def test_schedule_known_answers(settle, samples, applies):
-    assert fourth.sample_times_ns(settle) == pytest.approx(samples)
-    assert fourth.apply_times_ns(settle) == pytest.approx(applies)
+def test_trial_times_refuse_no_settling():
+    with pytest.raises(MeasureError, match="no time"):
+        fourth.trial_times_ns(0)
 
 
-@pytest.mark.parametrize("settle, first", [(1, 6.0), (2, 10.0), (3, 14.0), (4, 18.0)])
-def test_first_decision_leaves_the_lock_allowance(settle, first):
-    evaluation = fourth.first_evaluation_ns(settle)
-    assert evaluation == pytest.approx(first)
-    assert evaluation >= fourth.LOCK_ALLOWANCE_NS + settle * fourth.CLOCK_NS
-    assert evaluation - fourth.CLOCK_NS < fourth.LOCK_ALLOWANCE_NS + settle * fourth.CLOCK_NS
-    assert edge_phase(evaluation) == pytest.approx(0.0)
-    assert fourth.sample_times_ns(settle)[0] == pytest.approx(evaluation + fourth.CLOCK_NS / 2)
+def test_bench_clock_rises_at_its_delay_and_falls_half_a_cycle_later():
+    line = next(line for line in IO.read_text().splitlines() if line.startswith("Vclk"))
+    delay, rise, fall, width, period = re.search(r"PULSE\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+)\)",
+                                                 line).groups()
+    assert delay == "{clk_delay}"
+    assert float(period.rstrip("n")) == pytest.approx(fourth.CLOCK_NS)
+    assert float(rise.rstrip("p")) * 1e-3 + float(width.rstrip("n")) == pytest.approx(fourth.CLOCK_NS / 2)
 
 
-def replay(control, decisions, vdd=1.2):
-    """Stop times, code levels at each stop and the searched code, for decisions MSB first.
+def capture_runs(monkeypatch, columns_of=lambda name, body: {}):
+    runs = []
 
-    One group of commands runs after the tran and one after each resume.
-    """
-    lines = [line.strip() for line in control.splitlines()]
-    stops = [float(re.fullmatch(r"stop when time = ([\d.]+)n", line).group(1))
-             for line in lines if line.startswith("stop when")]
-    after_tran = next(index for index, line in enumerate(lines) if line.startswith("tran")) + 1
-    groups = [[]]
-    for line in lines[after_tran:]:
-        if line == "resume":
-            groups.append([])
-        else:
-            groups[-1].append(line)
+    def run(name, title, env, body, control, raw=None):
+        runs.append((name, body, control))
+        return "", columns_of(name, body)
 
-    levels = [0, 0, 0, 0, 1]
-    code, decision, codes = None, None, []
-    for group in groups:
-        taken = True
-        for line in group:
-            if line == "end":
-                taken = True
-            elif not taken or line.startswith("*"):
-                continue
-            elif line.startswith("let decision"):
-                decision = decisions.pop(0) * vdd
-            elif line.startswith("if decision >"):
-                taken = decision > float(line.split(">")[1])
-            elif line.startswith("alter vcode"):
-                bit, level = re.fullmatch(r"alter vcode(\d) dc = ([\d.]+)", line).groups()
-                levels[int(bit)] = round(float(level) / vdd)
-            elif line.startswith("let code"):
-                terms = line.split("=")[1].split()
-                code = int(terms[0]) if len(terms) == 1 else code + int(terms[1] + terms[2])
-        codes.append(sum(level << bit for bit, level in enumerate(levels)))
-    return stops, codes, code
+    monkeypatch.setattr(fourth.spicerun, "run", run)
+    return runs
 
 
-def test_search_reads_at_falling_edges_and_applies_at_rising_edges():
-    control, searched_at, stop = fourth.search_control(1.2, settle_cycles=1)
-    stops, codes, code = replay(control, [1, 0, 1, 1, 0])
-    assert stops == pytest.approx([8, 10, 16, 18, 24, 26, 32, 34, 40, 42])
-    assert searched_at == pytest.approx(42.0)
-    # the code changes only at the rising edges, never where a decision is read
-    assert codes[:-1] == [16, 8, 8, 12, 12, 10, 10, 9, 9, 9]
-    assert code == 9
+def test_trial_deck_starts_the_clock_at_the_evaluation_and_stops_at_the_read(monkeypatch):
+    runs = capture_runs(monkeypatch)
+    fourth.trial_run(ENV, 1, 6, 20, 0.7, 24.0)
+    (name, body, control), = runs
+    evaluation, read = fourth.trial_times_ns()
+    assert name == "trial20"
+    assert f"clk_delay={evaluation}n" in body
+    assert "band=1 bank2=1 bank1=1 bank0=0" in body
+    assert "code4=1 code3=0 code2=1 code1=0 code0=0" in body
+    assert f"tran 1p {read}n" in control
+    assert all(node in control.split() for node in ("v(dec)", "v(xdut.det)", "v(xdut.ref)", "v(out)"))
+
+
+def test_other_runs_keep_the_clock_of_the_measurement(monkeypatch):
+    runs = capture_runs(monkeypatch, lambda name, body: tank_record(1.3))
+    fourth.frequency_run(ENV, "tune0", 0, 0, 16, 0.7, 24.0)
+    assert f"clk_delay={fourth.CLOCK_DELAY_NS}n" in runs[0][1]
+
+
+# ------------------------------------------------------------------------------
+# Engine's search
+# ------------------------------------------------------------------------------
+
+def test_binary_search_tries_each_bit_from_the_msb():
+    tried = []
+
+    def decide(code):
+        tried.append(code)
+        return code > 20
+
+    assert fourth.binary_search(decide) == 20
+    assert tried == [16, 24, 20, 22, 21]
 
 
 @pytest.mark.parametrize("decisions, searched", [([0, 0, 0, 0, 0], 31), ([1, 1, 1, 1, 1], 0),
-                                                 ([0, 1, 1, 1, 1], 16), ([1, 0, 0, 0, 0], 15)])
-def test_search_ends_on_the_engine_code(decisions, searched):
-    control, _, _ = fourth.search_control(1.2, settle_cycles=1)
-    _, codes, code = replay(control, list(decisions))
-    assert code == codes[-1] == searched
+                                                 ([0, 1, 1, 1, 1], 16), ([1, 0, 0, 0, 0], 15),
+                                                 ([1, 0, 1, 1, 0], 9)])
+def test_binary_search_ends_on_the_engine_code(decisions, searched):
+    answers = iter(decisions)
+    assert fourth.binary_search(lambda code: bool(next(answers))) == searched
 
 
-def test_search_runs_past_the_searched_code():
-    control, searched_at, stop = fourth.search_control(1.2, settle_cycles=2)
-    assert searched_at == fourth.apply_times_ns(2)[-1]
-    assert stop == pytest.approx(searched_at + fourth.TAIL_NS)
-    assert stop - fourth.FREQUENCY_NS > searched_at
-    assert control.count("stop when time") == 10
-    assert f"tran 1p {stop:.4f}n" in control
+def test_binary_search_keeps_a_bit_only_where_dec_is_low():
+    # swing rises with the code and dec is high above the trip
+    assert fourth.binary_search(lambda code: code >= 16) == 15
+    assert fourth.binary_search(lambda code: code >= 17) == 16
+
+
+def tank_record(swing, stop=6e-9, det=0.40, ref=0.39, dec=1.2, frequency=FREQUENCY):
+    """Trial record: tanks in quadrature, output, detector levels and dec, 0.5 ps apart."""
+    time = np.arange(0.0, stop + 0.25e-12, 0.5e-12)
+    phase = 2 * np.pi * frequency * time
+    level = lambda value: value(time) if callable(value) else np.full_like(time, value)
+    return {"time": time,
+            "v(xdut.ip)": 1.2 + swing / 2 * np.cos(phase), "v(xdut.in)": 1.2 - swing / 2 * np.cos(phase),
+            "v(xdut.qp)": 1.2 + swing / 2 * np.sin(phase), "v(xdut.qn)": 1.2 - swing / 2 * np.sin(phase),
+            "v(out)": 0.01 * np.cos(4 * phase),
+            "v(xdut.det)": level(det), "v(xdut.ref)": level(ref), "v(dec)": level(dec)}
+
+
+@pytest.mark.parametrize("level, high", [(1.2, True), (0.0, False), (1.0, True), (0.2, False)])
+def test_decision_reads_dec_at_the_falling_edge(level, high):
+    assert fourth.decision(tank_record(1.3, dec=level), 6e-9, 1.2) is high
+
+
+def test_decision_reads_dec_at_the_read_not_at_the_end():
+    columns = tank_record(1.3, stop=7e-9, dec=lambda t: np.where(t < 6.5e-9, 1.2, 0.0))
+    assert fourth.decision(columns, 6e-9, 1.2) is True
+    assert fourth.decision(columns, 7e-9, 1.2) is False
+
+
+def test_decision_fails_on_a_garbled_record():
+    with pytest.raises(MeasureError, match="neither"):
+        fourth.decision(tank_record(1.3, dec=0.6), 6e-9, 1.2)
+    with pytest.raises(MeasureError, match="ends at"):
+        fourth.decision(tank_record(1.3, stop=5e-9), 6e-9, 1.2)
+    columns = tank_record(1.3)
+    del columns["v(dec)"]
+    with pytest.raises(MeasureError, match="lacks"):
+        fourth.decision(columns, 6e-9, 1.2)
+
+
+def test_trial_figures_known_answers():
+    det = lambda t: np.where(t < 4.2e-9, 0.412, 0.3)
+    trial = fourth.trial_figures(tank_record(1.3, det=det, ref=0.400, dec=1.2), 1.2, settle_cycles=1)
+    assert trial["high"] is True
+    assert trial["margin_v"] == pytest.approx(0.012)
+    assert trial["swing_v"] == pytest.approx(1.3, rel=1e-3)
+    assert trial["f_ghz"] == pytest.approx(FREQUENCY / 1e9, rel=1e-4)
+
+
+def test_trial_figures_of_a_tank_that_did_not_start():
+    trial = fourth.trial_figures(tank_record(0.0, det=0.30, ref=0.40, dec=0.0), 1.2, settle_cycles=1)
+    assert trial["high"] is False
+    assert trial["margin_v"] == pytest.approx(-0.1)
+    assert trial["swing_v"] is None and trial["f_ghz"] is None
+    with pytest.raises(MeasureError, match="no swing_v from the trial of code 3"):
+        fourth.trial_value({3: trial}, 3, "swing_v")
+
+
+def swing_of(code):
+    return 0.9 + 0.025 * code
+
+
+def model_trials(monkeypatch, trip=1.32, locks=True):
+    """Trial runs of a tank whose swing rises with the code; returns the codes run."""
+    codes = []
+
+    def trial_run(env, band, bank, code, vtune, target_ghz):
+        codes.append(code)
+        swing = swing_of(code)
+        columns = tank_record(swing, dec=1.2 if swing > trip else 0.0)
+        if not locks:
+            columns["v(xdut.qp)"], columns["v(xdut.qn)"] = columns["v(xdut.qn)"], columns["v(xdut.qp)"]
+        return columns
+
+    monkeypatch.setattr(fourth, "trial_run", trial_run)
+    return codes
+
+
+def test_search_ends_on_the_code_below_the_trip(monkeypatch, capsys):
+    codes = model_trials(monkeypatch)
+    code, trials = fourth.search(ENV, 0, 0, 0.7, 24.0)
+    assert code == 16
+    assert codes == list(trials) == [16, 24, 20, 18, 17]
+    assert [trials[trial]["high"] for trial in codes] == [False, True, True, True, True]
+    assert trials[17]["swing_v"] == pytest.approx(swing_of(17), rel=1e-3)
+    assert "lock_iq_error_deg" in capsys.readouterr().out
+
+
+def test_search_checks_lock_on_the_first_trial_only(monkeypatch):
+    model_trials(monkeypatch)
+    checked = []
+    monkeypatch.setattr(fourth, "check_lock", lambda *args: checked.append(args[2:]))
+    fourth.search(ENV, 0, 0, 0.7, 24.0)
+    evaluation, _ = fourth.trial_times_ns()
+    assert checked == [(pytest.approx(evaluation * 1e-9),
+                        pytest.approx((evaluation - fourth.LOCK_ALLOWANCE_NS) * 1e-9))]
+
+
+def test_search_fails_when_the_first_trial_is_not_locked(monkeypatch):
+    codes = model_trials(monkeypatch, locks=False)
+    with pytest.raises(MeasureError, match="not locked"):
+        fourth.search(ENV, 0, 0, 0.7, 24.0)
+    assert codes == [16]
+
+
+def test_searched_point_comes_from_its_trial(monkeypatch):
+    runs = capture_runs(monkeypatch, lambda name, body: tank_record(1.3, stop=1.2e-9, frequency=23.9e9))
+    trials = {14: {"f_ghz": 24.1, "swing_v": 1.28, "why": None}}
+    assert fourth.searched_point(ENV, 0, 0, 14, 0.7, 24.0, trials) == (0.7, 24.1)
+    assert runs == []
+    vtune, f_ghz = fourth.searched_point(ENV, 0, 0, 0, 0.7, 24.0, trials)
+    assert [name for name, _, _ in runs] == ["searched"]
+    assert (vtune, f_ghz) == (0.7, pytest.approx(23.9, rel=1e-4))
+
+
+@pytest.mark.parametrize("code, margin", [(0, 0), (1, 1), (15, 15), (16, 15), (30, 1), (31, 0)])
+def test_rail_margin_known_answers(code, margin):
+    assert fourth.rail_margin_codes(code) == margin
+
+
+@pytest.mark.parametrize("code", [-1, 32, 15.5])
+def test_rail_margin_refuses_a_code_out_of_range(code):
+    with pytest.raises(MeasureError):
+        fourth.rail_margin_codes(code)
 
 
 # ------------------------------------------------------------------------------
@@ -249,7 +356,7 @@ def test_error_pct_signs():
 
 
 # Two settings over vtune 0.15 to 1.05 V, so 0.375, 0.6 and 0.825 V inside
-PLAN = {(0, 0): 22.0, (1, 1): 24.5}
+PLAN = ((0, 0), (1, 1))
 CURVES = {(0, 0): (20.0, 22.0, 23.0), (1, 1): (22.5, 24.0, 26.0)}
 LOW, HIGH = 0.15, 1.05
 ENV = {"vdd": 1.2}
@@ -294,6 +401,32 @@ def test_choose_setting_takes_the_plan_among_those_that_reach(target, scale, set
     assert chosen == (setting, pytest.approx(vtune))
 
 
+# bank 0 above bank 1 as in the core, and band 1 with the most room at 22.8 GHz
+BANDS = {(0, 0): (21.0, 21.5, 22.0, 22.5, 23.5), (0, 1): (20.0, 21.0, 22.0, 22.5, 23.0),
+         (1, 1): (21.5, 22.5, 23.5, 24.5, 25.0)}
+
+
+@pytest.mark.parametrize("plan", [((0, 0), (0, 1), (1, 1)), ((1, 1), (0, 1), (0, 0))])
+@pytest.mark.parametrize("target, setting", [(22.8, (0, 0)), (21.5, (0, 0)), (21.2, (0, 1)),
+                                             (23.2, (0, 0)), (20.3, (0, 1)), (24.0, (1, 1))])
+def test_choose_setting_takes_band_0_then_the_smallest_bank_with_room(plan, target, setting):
+    assert fourth.choose_setting(target, LOW, HIGH, 1.0, set(), plan, BANDS)[0] == setting
+
+
+NARROW = {(0, 0): (21.0, 21.2, 21.4, 21.6, 21.8), (0, 1): (20.9, 21.0, 21.1, 21.2, 21.3)}
+
+
+@pytest.mark.parametrize("plan", [((0, 0), (0, 1)), ((0, 1), (0, 0))])
+@pytest.mark.parametrize("target, setting", [(21.25, (0, 0)), (21.1, (0, 1))])
+def test_choose_setting_takes_the_most_room_where_no_bank_has_enough(plan, target, setting):
+    assert fourth.choose_setting(target, LOW, HIGH, 1.0, set(), plan, NARROW)[0] == setting
+
+
+def test_choose_setting_leaves_band_0_once_tried():
+    tried = {(0, 0), (0, 1)}
+    assert fourth.choose_setting(22.8, LOW, HIGH, 1.0, tried, PLAN + ((0, 1),), BANDS)[0] == (1, 1)
+
+
 def test_choose_setting_refuses_when_no_untried_setting_reaches():
     with pytest.raises(MeasureError, match="no untried"):
         fourth.choose_setting(25.0, LOW, HIGH, 1.0, {(1, 1)}, PLAN, CURVES)
@@ -301,12 +434,92 @@ def test_choose_setting_refuses_when_no_untried_setting_reaches():
         fourth.choose_setting(27.0, LOW, HIGH, 1.0, set(), PLAN, CURVES)
 
 
-def test_project_curves_rise_and_serve_the_plan():
-    assert fourth.CURVE_GHZ.keys() == fourth.PLAN_GHZ.keys()
-    for setting, row in fourth.CURVE_GHZ.items():
-        assert setting[0] in (0, 1) and 0 <= setting[1] <= 7
-        assert len(row) == 5 and np.all(np.diff(row) > 0)
-        assert row[0] < fourth.PLAN_GHZ[setting] < row[-1]
+def test_choose_setting_refuses_a_plan_without_curves():
+    with pytest.raises(MeasureError, match="no curve"):
+        fourth.choose_setting(22.5, LOW, HIGH, 1.0, set(), PLAN + ((1, 5),), CURVES)
+
+
+# ------------------------------------------------------------------------------
+# Curve table
+# ------------------------------------------------------------------------------
+
+TABLE = """{"generated": "by hand for a test",
+ "code": 16,
+ "vtune_v": [0.15, 0.375, 0.6, 0.825, 1.05],
+ "curves": [
+  {"band": 0, "bank": 7, "ghz": [20.15, 20.43, 20.74, 21.02, 21.24]},
+  {"band": 1, "bank": 0, "ghz": [26.73, 27.31, 27.99, 28.59, 29.03]}
+ ]}
+"""
+
+
+def test_read_curves_known_answer(tmp_path):
+    path = tmp_path / "curves.json"
+    path.write_text(TABLE)
+    assert fourth.read_curves(path) == {(0, 7): (20.15, 20.43, 20.74, 21.02, 21.24),
+                                        (1, 0): (26.73, 27.31, 27.99, 28.59, 29.03)}
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ('{"generated": "by hand for a test",', '{"made": "by hand",', "first line"),
+    ('"code": 16', '"code": 20', "code 20"),
+    ("21.02, 21.24", "21.24, 21.02", "rising"),
+    ("[26.73, 27.31, ", "[", "rising"),
+    ('"band": 1, "bank": 0', '"band": 0, "bank": 7', "twice"),
+    ('"ghz"', '"mhz"', "ghz"),
+    (" ]}", " ]", "Expecting"),
+    ('"bank": 7,', '"bank": "seven",', "seven"),
+])
+def test_read_curves_refuses_a_garbled_table(tmp_path, old, new, match):
+    assert old in TABLE
+    path = tmp_path / "curves.json"
+    path.write_text(TABLE.replace(old, new, 1))
+    with pytest.raises(MeasureError, match=match):
+        fourth.read_curves(path)
+
+
+def test_read_curves_refuses_a_missing_table(tmp_path):
+    with pytest.raises(MeasureError, match="No such file"):
+        fourth.read_curves(tmp_path / "missing.json")
+
+
+def test_generator_writes_a_table_that_the_bench_reads(tmp_path):
+    curves = {(1, 2): [25.64, 26.15, 26.78, 27.34, 27.74], (0, 3): [21.5, 21.8, 22.2, 22.5, 22.8]}
+    volts = fourth_plan.vtune_points(1.2)
+    assert volts == pytest.approx([0.15, 0.375, 0.6, 0.825, 1.05])
+    path = tmp_path / "curves.json"
+    path.write_text(fourth_plan.table_text(curves, volts, "by a test, from no run"))
+    assert path.read_text().splitlines()[0] == '{"generated": "by a test, from no run",'
+    assert fourth.read_curves(path) == {setting: pytest.approx(tuple(ghz))
+                                        for setting, ghz in curves.items()}
+
+
+def test_generator_names_the_core_it_ran(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench fourth_plan\n* hq_core, extracted by the project\n")
+    note = fourth_plan.source_note({"netlist": netlist, "vdd": 1.2})
+    assert "hq_core, extracted by the project" in note and "at tt" in note
+    netlist.write_text("* The cells of bench fourth_plan\n.subckt hq_core\n")
+    with pytest.raises(MeasureError, match="hq_core"):
+        fourth_plan.source_note({"netlist": netlist, "vdd": 1.2})
+
+
+def test_project_table_holds_every_band_and_bank():
+    text = fourth.CURVE_FILE.read_text()
+    assert text.startswith('{"generated": "by make fourth-plan')
+    curves = fourth.read_curves()
+    assert set(curves) == set(fourth_plan.SETTINGS) >= set(fourth.PLAN)
+    assert len(fourth_plan.SETTINGS) == 16
+    table = json.loads(text)
+    assert table["vtune_v"] == pytest.approx(list(fourth_plan.vtune_points(1.2)))
+
+
+def test_project_curves_rise_with_the_bank_down():
+    curves = fourth.read_curves()
+    for band in (0, 1):
+        middles = [curves[(band, bank)][2] for bank in range(8)]
+        assert np.all(np.diff(middles) < 0)
+    assert curves[(1, 0)][2] > curves[(0, 0)][2]
 
 
 @pytest.mark.parametrize("fout, setting", [(84, (0, 6)), (96, (0, 0)), (108, (1, 1))])
@@ -545,25 +758,49 @@ def test_neighbours_stay_in_the_dac_range():
     assert fourth.neighbour_codes(0) == [1]
 
 
-def test_neighbours_start_from_their_own_kicks(monkeypatch):
-    runs = []
-
-    def run(name, title, env, body, control, raw=None):
-        runs.append((name, body, control))
-        time = np.linspace(0, 2.5e-9, 2501)
+def neighbour_runs(monkeypatch):
+    """Runs whose swing rises with the code in the deck; returns the list of runs."""
+    def columns_of(name, body):
         code = sum(int(body.split(f"code{bit}=")[1][0]) << bit for bit in range(5))
-        swing = 1.0 + 0.02 * code
-        columns = {"time": time, "v(xdut.ip)": 1.2 + swing / 2 * np.sin(2 * np.pi * 24e9 * time),
-                   "v(xdut.in)": 1.2 - swing / 2 * np.sin(2 * np.pi * 24e9 * time),
-                   "v(xdut.qp)": 1.2 + swing / 2 * np.cos(2 * np.pi * 24e9 * time),
-                   "v(xdut.qn)": 1.2 - swing / 2 * np.cos(2 * np.pi * 24e9 * time),
-                   "v(out)": 0.01 * np.sin(2 * np.pi * 96e9 * time)}
-        return "", columns
+        return tank_record(1.0 + 0.02 * code, stop=2.5e-9)
 
-    monkeypatch.setattr(fourth.spicerun, "run", run)
-    swings = fourth.neighbour_swings(ENV, 0, 0, 14, 0.7, 24.0)
+    return capture_runs(monkeypatch, columns_of)
+
+
+def test_neighbours_start_from_their_own_kicks(monkeypatch):
+    runs = neighbour_runs(monkeypatch)
+    swings = fourth.neighbour_swings(ENV, 0, 0, 14, 0.7, 24.0, {})
     assert list(swings) == [15, 13]
     assert [name for name, _, _ in runs] == ["neighbour15", "neighbour13"]
     assert all("tran 1p 2.5n" in control for _, _, control in runs)
+    assert all("vtune_v=0.70000" in body for _, body, _ in runs)
     assert swings[15] == pytest.approx(1.30, rel=1e-3)
     assert swings[13] == pytest.approx(1.26, rel=1e-3)
+
+
+def test_neighbours_reuse_their_trials(monkeypatch):
+    runs = neighbour_runs(monkeypatch)
+    trials = {15: {"swing_v": 1.333, "why": None}, 12: {"swing_v": 1.111, "why": None}}
+    swings = fourth.neighbour_swings(ENV, 0, 0, 14, 0.7, 24.0, trials)
+    assert [name for name, _, _ in runs] == ["neighbour13"]
+    assert swings == {15: 1.333, 13: pytest.approx(1.26, rel=1e-3)}
+
+    trials[13] = {"swing_v": 1.222, "why": None}
+    assert fourth.neighbour_swings(ENV, 0, 0, 14, 0.7, 24.0, trials) == {15: 1.333, 13: 1.222}
+    assert len(runs) == 1
+
+
+def test_neighbours_fail_on_a_trial_without_a_swing(monkeypatch):
+    neighbour_runs(monkeypatch)
+    trials = {15: {"swing_v": None, "why": "only 2 rising crossings, no oscillation"}}
+    with pytest.raises(MeasureError, match="no oscillation"):
+        fourth.neighbour_swings(ENV, 0, 0, 14, 0.7, 24.0, trials)
+
+
+def test_upper_neighbour_is_always_a_trial_and_the_lower_one_for_odd_codes():
+    for code in range(32):
+        tried = []
+        searched = fourth.binary_search(lambda trial: tried.append(trial) or trial > code)
+        assert searched == code
+        assert (code + 1 in tried) == (code < 31)
+        assert (code - 1 in tried) == (code % 2 == 1 and code > 1)
