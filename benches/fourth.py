@@ -564,6 +564,24 @@ def supply_mw(columns, start, stop, vdd):
 # Main
 # ------------------------------------------------------------------------------
 
+def job_plan(value=None):
+    """The plan, or its settings in one band where the job names a band.
+
+    The handover rows run one frequency in each band, so that both ends of
+    the handover are calibrated and measured.
+    """
+    value = os.environ.get("SIGNOFF_BAND", "") if value is None else value
+    if value == "":
+        return PLAN
+    try:
+        band = int(float(value))
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_BAND is {value!r}, not 0 or 1") from None
+    if band not in (0, 1) or float(value) != band:
+        raise MeasureError(f"SIGNOFF_BAND is {value!r}, not 0 or 1")
+    return tuple(setting for setting in PLAN if setting[0] == band)
+
+
 def main():
     env = spicerun.environment()
     if not os.environ.get("SIGNOFF_FOUT_GHZ"):
@@ -571,7 +589,7 @@ def main():
     fout = float(os.environ["SIGNOFF_FOUT_GHZ"])
     target = fout / 4
 
-    band, bank, vtune, tune_runs, gain = tune(env, target)
+    band, bank, vtune, tune_runs, gain = tune(env, target, job_plan())
 
     code, trials = search(env, band, bank, vtune, target)
     print(f"trials at band {band}, bank {bank}, vtune {vtune:.4f} V:")

@@ -3,12 +3,12 @@
 * ==============================================================================
 *
 * Each half runs from the end through the collector tap and the switch tap to
-* the centre tap. Differential inductance is 430 pH between the ends (band 0)
-* and 350 pH with sp shorted to sn (band 1). The inner section is 40 pH, not
-* the first 45 pH, to lift band 0 toward band 1 (note on the band plan). The
-* collector taps sit at 0.60 of the end voltage in band 0 and 0.51 in band 1,
-* low enough to hold the base-collector forward bias near 0.5 V at 1.3 V
-* differential peak.
+* the centre tap. Differential inductance is 390 pH between the ends (band 0)
+* and 350 pH with sp shorted to sn (band 1). The inner section is 20 pH, not
+* the first 45 pH, so that band 0 reaches over band 1's lossy low end (note
+* on the band plan). The collector taps sit at 0.56 of the end voltage in
+* band 0 and 0.51 in band 1, low enough to hold the base-collector forward
+* bias near 0.5 V at 1.3 V differential peak.
 *
 * Q is 10 at 24 GHz in every segment, set by a fixed series resistance of
 * omega*L/10 at 24 GHz. The resistance does not track frequency, so Q scales

@@ -804,3 +804,20 @@ def test_upper_neighbour_is_always_a_trial_and_the_lower_one_for_odd_codes():
         assert searched == code
         assert (code + 1 in tried) == (code < 31)
         assert (code - 1 in tried) == (code % 2 == 1 and code > 1)
+
+
+def test_job_plan_is_the_whole_plan_without_a_band():
+    assert fourth.job_plan("") == fourth.PLAN
+
+
+@pytest.mark.parametrize("band", [0, 1])
+def test_job_plan_keeps_one_band(band):
+    plan = fourth.job_plan(f"{band}.0")
+    assert plan and all(setting[0] == band for setting in plan)
+    assert set(plan) == {setting for setting in fourth.PLAN if setting[0] == band}
+
+
+@pytest.mark.parametrize("value", ["2", "-1", "0.5", "one"])
+def test_job_plan_refuses_an_unknown_band(value):
+    with pytest.raises(MeasureError):
+        fourth.job_plan(value)
