@@ -61,8 +61,9 @@ VTUNE_MARGIN      = 0.15
 KICK_NS           = 0.05
 
 # band and bank settings of the frequency plan
-# Band 1 below 25 GHz needs more tail current than the DAC gives for the
-# swing target, so its banks 4 to 7 are left out.
+# Band 0 reaches over the former gap between the bands at every corner, and
+# band 1's larger banks need more tail current than the DAC gives at ss_cold
+# and ss_hot (note on the band plan), so band 1 keeps banks 0 to 3.
 PLAN = ((0, 7), (0, 6), (0, 5), (0, 4), (0, 3), (0, 2), (0, 1), (0, 0),
         (1, 3), (1, 2), (1, 1), (1, 0))
 

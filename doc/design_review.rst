@@ -7,9 +7,12 @@ on the kit's model cards, with no circuit simulated. A second reading of the
 plan and the specification found three more cases (S1 to S3). The first whole
 circuit was then reviewed as built, from its netlists, benches and notes and
 from short single-bench runs, which found DR11 to DR18, and the drawn core
-was reviewed from a CI run's waveforms, which found DR19 to DR23. The table
-below keeps
-each failing case, its severity, the fix taken into the design or the reason
+was reviewed from a CI run's waveforms, which found DR19 to DR23. The
+signed-off design was reviewed by an RF reading and a reading of its
+verification, with a CI run on a fresh clone, which found DR24 to DR29, and
+the revised plan by arithmetic on its budgets, which found DR30 to DR34.
+DR26, DR27, DR28 and DR31 to DR34 are open: their parts are not built yet
+and stand in the pending list. The table below keeps each failing case, its severity, the fix taken into the design or the reason
 for none, and the test or run that covers it.
 
 .. list-table::
@@ -274,4 +277,54 @@ for none, and the test or run that covers it.
        against a 70-minute time-out; the 40-minute aim is not met on that
        machine (note on the run budget). Where 5a8605a landed, the same
        benches passed CI in 39.3 minutes (2356 s).
+     - CI wall time and the per-job table in the note on the run budget
+   * - DR24
+     - The fourth bench's plan left out band 1, banks 4 to 7, which need
+       more tail current than the DAC gives, so no code that calibrates
+       covered about 96.6 to 100.6 GHz at the output, and code_overlap
+       counted every code as if it reached the swing target.
+     - loses the gapless range
+     - Band plan over five corners (note on the band plan): a 600 um band
+       switch, bank MIMs at 1.6 times, a 20 pH inner section, a 1.875 mA
+       bias leg, and band 0 at 0.75 of band 1's full scale. Band 0 now
+       reaches 25.5 GHz at ss_hot and 26.2 GHz at tt. code_overlap counts
+       usable codes only, with the ends of the specification's range as
+       neighbours. At ss_hot a gap of about 1 % is left between band 0's
+       top and band 1, bank 0, the one band 1 code that searches unrailed
+       there; it stands in the pending list.
+     - ``code_overlap``; own rows ``p4_handover``, ``power_handover``,
+       ``rail_margin``, ``rail_margin_handover``, ``rail_margin_high_supply``
+   * - DR25
+     - With bcs passives at 1.08 V and -20 C the band 0 bottom sat at
+       21.25 GHz, above tuning_low, and at ss_hot the fourth bench and the
+       whole circuit's band 1 search ended railed at code 31; detector_step
+       read 0.622 % at ss_hot.
+     - loses tuning_low and band 1 headroom inside the range
+     - ss_hot and ss_cold_bcs are locked corners. The larger bank brings
+       the band 0 bottom to 20.66 GHz at ss_cold_bcs, the larger full scale
+       keeps the searches off the rails, and ripple filters of 24 fF in
+       place of 54 fF bring detector_step to 0.273 % at ss_hot (note on the
+       detector's settling). The crossings left outside the lock, fast MOS
+       at 1.08 V and fast MOS with wcs, are rerun in the note on crossed
+       corners.
+     - every row at its corners in CI; note on crossed corners
+   * - DR29
+     - model_agreement built the model's tank ends from the very transistor
+       point it was compared with, so it tested only the mixer.
+     - unearned pass
+     - The model predicts its code, swing and p4 at the usable setting
+       nearest 96 GHz from its block runs, a current-to-swing law fitted
+       on other oscillator runs and the DAC's measured current per code,
+       before the transistor point is run; the transistors are searched on
+       a swing criterion at that setting (note on the model).
+     - ``model_agreement``, ``code_overlap``
+   * - DR30
+     - Five corners with the fourth bench at six jobs a corner came to about
+       485 CPU-minutes, more than the machines give.
+     - CI misses its budget
+     - The fourth bench decides each trial code in a short run from the
+       kicks, the whole circuit runs at three corners with the band 1 job
+       changing band during the start-up hold (101 ns a job in place of
+       122.5 ns), and ss_cold_bcs runs only the block benches, tuning and
+       the model. Times are in the note on the run budget.
      - CI wall time and the per-job table in the note on the run budget
