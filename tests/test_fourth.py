@@ -522,9 +522,16 @@ def test_project_curves_rise_with_the_bank_down():
     assert curves[(1, 0)][2] > curves[(0, 0)][2]
 
 
-@pytest.mark.parametrize("fout, setting", [(84, (0, 6)), (96, (0, 0)), (108, (1, 1))])
+@pytest.mark.parametrize("fout, setting", [(84, (0, 5)), (96, (0, 1)), (100.5, (0, 0)),
+                                           (108, (1, 0))])
 def test_project_plan_keeps_its_settings(fout, setting):
     assert fourth.choose_setting(fout / 4, LOW, HIGH, 1.0, set())[0] == setting
+
+
+@pytest.mark.parametrize("band, setting", [("0", (0, 0)), ("1", (1, 2))])
+def test_project_handover_is_reached_in_both_bands(band, setting):
+    plan = fourth.job_plan(band)
+    assert fourth.choose_setting(100.5 / 4, LOW, HIGH, 1.0, set(), plan)[0] == setting
 
 
 # ------------------------------------------------------------------------------
