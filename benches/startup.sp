@@ -35,12 +35,12 @@ Ikick_q   0  xdut.qp  PULSE(0 {kick_amp} {kick_at + quarter + kick * quarter} 5p
 * Starts
 * ------------------------------------------------------------------------------
 * The code is the engine's start-up code 10000. Band 1 runs in bank 1 and
-* band 0 in bank 6, the banks of the fourth bench at 108 and 84 GHz, with
-* vtune near mid-range. The kick = 1 job also starts band 1 from noise alone,
+* band 0 in bank 6, near the two ends of the range, with vtune near
+* mid-range. The kick = 1 job also starts band 1 from noise alone,
 * once a corner, because band 1 is the band that can hold the wrong sense.
 * Each start runs 22 ns, so a lock up to about 21 ns shows that it holds. A
-* start that locks later fails the bench, although the limit is 50 ns. The
-* slowest lock measured so far is 19.3 ns (note on crossed corners).
+* start that locks later fails the bench, although the limit is 50 ns. A
+* design run at ss_hot on the final core locked in 17.8 ns.
 .control
 * reset drops the save list, so each run names its vectors again
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb)

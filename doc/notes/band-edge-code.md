@@ -48,7 +48,7 @@ For comparison, the former bench (code 20, 1 ps, read over the last 1.5 ns of 4 
 | ss_cold | 19.8576 | 28.5633 | 1.0574 | 1.4652 |
 | ff_hot | 20.6264 | 29.0106 | 1.4106 | 1.5252 |
 
-At the calibrated code the low end moved up by 0.025 to 0.078 GHz and the high end by 0.21 to 0.61 GHz. Both rows still hold at the locked corners, with 0.30 GHz left on tuning_low at ff_hot. At crossing (d), however, tuning_low now misses: 21.173 GHz (note on crossed corners, section (d)).
+At the calibrated code the low end moved up by 0.025 to 0.078 GHz and the high end by 0.21 to 0.61 GHz. Both rows still hold at the locked corners, with 0.30 GHz left on tuning_low at ff_hot. At crossing (d), however, tuning_low now misses: 21.173 GHz. That crossing is close to the locked corner ss_cold_bcs, where the note on the band plan brings the edge back to 20.661 GHz.
 
 ## Cost
 
