@@ -40,7 +40,7 @@ Ikick_q   0  xdut.qp  PULSE(0 {kick_amp} {kick_at + quarter + kick * quarter} 5p
 * once a corner, because band 1 is the band that can hold the wrong sense.
 * Each start runs 22 ns, so a lock up to about 21 ns shows that it holds. A
 * start that locks later fails the bench, although the limit is 50 ns. A
-* design run at ss_hot on the final core locked in 17.8 ns.
+* design run at ss_hot locked in 17.8 ns.
 .control
 * reset drops the save list, so each run names its vectors again
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb)
