@@ -33,7 +33,9 @@ def engine_parameter(name, path=ENGINE):
 # edge, where the comparator evaluates, comes SETTLE_CYCLES cycles after the
 # start, as long as the engine lets a trial code settle, and dec is read at
 # the falling edge after it. The first trial must hold lock from
-# LOCK_ALLOWANCE_NS, the time in which a code step settles the swing.
+# LOCK_ALLOWANCE_NS, the time in which a code step settles the swing. Every
+# other run, the measurement among them, clocks the comparator from
+# CLOCK_DELAY_NS.
 SETTLE_CYCLES     = engine_parameter("SETTLE_CYCLES")
 CLOCK_NS          = 4.0
 CLOCK_DELAY_NS    = 2.0

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_fourth.py   Search timing, lock check and gate stress of the fourth bench
+# test_fourth.py   Trial runs, search, plan and stress of the fourth bench
 # ==============================================================================
 
 import json

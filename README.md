@@ -79,7 +79,7 @@ The whole bench runs the circuit from a supply ramp with the engine in d_cosim, 
 
 The DAC's full scale follows the band: in band 0 every code gives about half of its band 1 current, so band 0 calibrates on codes 14 to 17 with steps of about 3 % of swing (note on band 0 on fine codes).
 
-The fourth bench starts both tanks in quadrature, checks the lock before the first decision, searches the tail code on the comparator's decisions at the engine's own timing, each trial code applied on a rising clock edge, and then retunes vtune at the calibrated code to within 0.2 % of the output frequency. The swing target is 1.30 V differential peak, defined once in `benches/include/target.inc`. The detector settles within one clock cycle of a search step (own row detector_step and the note on the engine's bit cycles).
+The fourth bench tunes the core at the nominal code from a curve table of every band and bank (`make fourth-plan`), then searches the tail code on the comparator's decisions, each trial code in a run of its own from quadrature kicks with the comparator clocked as long after the start as the engine allows a trial to settle. It checks the lock before the first decision and then retunes vtune at the calibrated code to within 0.2 % of the output frequency. The swing target is 1.30 V differential peak, defined once in `benches/include/target.inc`. The detector settles within one clock cycle of a search step (own row detector_step and the note on the engine's bit cycles).
 
 The drawn core first showed 4.6 degrees of I/Q error and too little base drive for band 1. The notes on the core layout (sections 4.6 to 4.8) give the causes and fixes: Magic's single-finger devices, three asymmetries of the wiring, and the base wiring against Cc.
 
@@ -92,11 +92,12 @@ Two commands do all the set-up on a fresh machine.
 | `make sim` | the main job: the whole circuit at typical, one job a band side by side, with the engine in d_cosim, printing the codes, the swing and the fourth harmonic (13.8 and 20.0 minutes in the CI run of f6e4c7a with 8 jobs running on this project's 8-core machine; not timed on an idle machine) |
 | `make check` | the test command: builds everything from source, runs pytest, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-Three longer records are make targets outside CI, and their results, failures too, are kept in the notes and the datasheet.
+Four longer runs are make targets outside CI. The curve table is committed beside the fourth bench, and the other results, failures too, are kept in the notes and the datasheet.
 
 | Command | What it does |
 |---|---|
 | `make sweep` | the model's fourth harmonic against output frequency, 84 to 108 GHz in 0.5 GHz steps, at the three corners, from the model bench's block runs (about 9 minutes) |
+| `make fourth-plan` | the curve table of the fourth bench's frequency plan, `benches/fourth_curves.json`: the bench's own frequency runs at tt and the nominal code, every band and bank at five vtune points, two ngspice at a time (5.5 minutes and 10.6 CPU-minutes on this machine while other jobs ran) |
 | `make mismatch-ends` | the mismatch deck at the fourth bench's 84 and 108 GHz settings, ten fixed seeds at tt (about 11 minutes with three jobs) |
 | `make datasheet RUN=...` | fills the generated tables of this README and of `doc/datasheet.md`, and draws the datasheet's plots into `doc/plots/`, from the last `signoff run` in `build/signoff` |
 

@@ -39,3 +39,7 @@ The power at 108 GHz, tt, is 46.20 mW, over the 46 mW limit as it was before the
 A job takes 5.8 to 8.7 CPU minutes at tt, with a mean of 7.3, and means of 8.4 at ss_cold and 7.6 at ff_hot. The search run takes 79 to 88 % of a job. It is 62 ns long, and the engine's timing sets most of that, with five bits of 12 ns after the first evaluation at 10 ns. A step of 1 ps costs 4.9 ms at 84 GHz and 6.1 ms at 108 GHz (tt). The old bench took about 7.5 CPU minutes a job at 96 GHz, tt.
 
 The 0.2 % holds at the bench's own 1 ps step. A 3.5 ns run at 96 GHz, tt (code 8, vtune 0.7372 V) read 95.997 GHz at 1 ps, 96.123 GHz at 0.5 ps and 96.158 GHz at 0.25 ps. The trapezoidal rule therefore reads about 0.18 % low at 1 ps.
+
+## Trial runs
+
+The search no longer runs at the engine's edges in one long run. Each trial code now runs on its own from the kicks, with the comparator's first rising edge at 4 ns and `dec` read at 6 ns, and the first trial must hold lock from 2 ns to its decision (note on the fourth bench's trial runs). The searched code's trial gives the frequency for the first vtune step, and the retuning and measurement above are unchanged.

@@ -22,6 +22,12 @@ That is 315 CPU-minutes for the benches, and about 15 more for the faults. The w
 
 The 40-minute aim is not met on this machine: the spec check alone took 39.7 minutes, and the faults check and the installs come after it. Where 5a8605a landed, its CI passed in 39.3 minutes (2356 s).
 
+## The fourth bench on trial runs
+
+The fourth bench now decides each trial code in a 6 ns run of its own (note on the fourth bench's trial runs). It was run with `signoff sim` at tt, ss_cold and ff_hot for 84, 96 and 108 GHz and at ss_hot for 96 GHz, two jobs at a time with other work on the machine (load average 4 to 7), which is 20 jobs with the 1.32 V ones. They simulated 34.7 to 39.6 ns and took 3.0 to 5.4 minutes each, 3.6 CPU-minutes on average. The bench of f043e8b, run the same way on the same netlists, took 5.4 CPU-minutes a job at tt and 96 GHz (55.1 ns) and 7.9 at ss_cold and 108 GHz, against 3.1 and 5.1 now. A job costs 0.57 to 0.64 of what it did, and the 15 CI jobs of three corners took 56 minutes in all in these runs, against 119.2 CPU-minutes in the CI run of f6e4c7a, where eight jobs ran at once. CI itself has not been run on the new bench.
+
+The generator of its curve table, `make fourth-plan`, is outside CI. It took 5.5 minutes and 10.6 CPU-minutes with two ngspice at a time.
+
 ## The run of baf3903
 
 The CI run of 2026-12-21 on a fresh clone of commit baf3903 (`.ci/run` with an empty HOME, 8 cores) took 48.9 minutes of wall time (2934 s) with its package installs. It simulated every row and ended SIGNOFF FAIL on one item only: the pending row of p4, under which nothing failed any more, so the row had to go. hq_core ended SIGNOFF PASS. The table below gives every job of `signoff/hasquad.toml` in that run. Each job is one ngspice thread, so its wall time, read from the first and last files of its run folder, is close to its CPU time. The machine ran 8 such jobs at once from the start to 44 minutes in (load average 8.0 to 8.8 where sampled), plus the three jobs of `signoff/hq_core.toml` in the first 3 minutes.
