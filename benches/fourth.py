@@ -51,7 +51,7 @@ FULL_SCALE        = (1 << CODE_BITS) - 1
 # and its last 0.5 ns read within 0.02 % of the measurement window.
 FREQUENCY_NS      = 0.5
 FREQUENCY_STOP_NS = 1.2
-TUNE_RUNS         = 5
+TUNE_RUNS         = 8
 RETUNE_RUNS       = 4
 MEASURE_SETTLE_NS = 2.0
 WINDOW_NS         = 1.5
