@@ -75,7 +75,8 @@ datasheet:
 	$(PYTHON) analysis/tables.py build/signoff/hasquad/spec/values.csv --source "$(RUN)" \
 	    --into README.md
 	$(PYTHON) analysis/tables.py build/signoff/hq_core/spec/values.csv --source "$(RUN)" \
-	    --limits signoff/hq_core.limits.toml --block "core table" --into README.md
+	    --limits signoff/hq_core.limits.toml --limits signoff/hq_core.toml \
+	    --block "core table" --into README.md
 	$(PYTHON) analysis/plots.py build/signoff/hasquad/spec doc/plots
 
 clean:

@@ -12,17 +12,19 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.transforms as transforms  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from analysis import figures, harmonics  # noqa: E402
+from analysis import figures, harmonics, tables  # noqa: E402
 from analysis.harmonics import MeasureError  # noqa: E402
 from analysis.model import ModelError  # noqa: E402
 from analysis.rawfile import read_raw  # noqa: E402
 
 SIZE = (5.0, 3.2)
 DPI = 110
+LOCK = Path(__file__).resolve().parent.parent / "signoff" / "hasquad.limits.toml"
 
 
 class PlotError(Exception):
@@ -125,8 +127,17 @@ def mismatch(spec, out):
 # Model
 # ------------------------------------------------------------------------------
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
-COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", "ss_hot": "tab:orange",
+           "ss_cold_bcs": "tab:purple"}
+
+
+def lock_corners(lock=LOCK):
+    """The lock's corners in order, each of which must have a colour."""
+    corners = tables.read_limits([lock]).corners
+    missing = [corner for corner in corners if corner not in COLOURS]
+    if missing:
+        raise PlotError(f"no colour for corner {', '.join(missing)}")
+    return corners
 
 
 def model_bench():
@@ -138,9 +149,10 @@ def model_bench():
     return module
 
 
-def model_parameters(spec, bench):
+def model_parameters(spec, bench, lock=LOCK):
+    """The model's fitted parameters at every corner of the lock, in its order."""
     found = {}
-    for corner in CORNERS:
+    for corner in lock_corners(lock):
         folder = one_folder(spec / "model", corner)
         found[corner] = bench.load_parameters(folder / bench.PARAMETERS)
     return found
@@ -149,7 +161,7 @@ def model_parameters(spec, bench):
 def tuning(spec, out):
     """Fundamental against vtune for every band and bank at the swing target."""
     bench = model_bench()
-    figure, axes = plt.subplots(figsize=(5.0, 3.8))
+    figure, axes = plt.subplots(figsize=(6.0, 3.8))
     for corner, parameters in model_parameters(spec, bench).items():
         tanks = bench.tanks_for(parameters)
         vtune = np.linspace(bench.VTUNE_MARGIN, float(parameters["vdd"]) - bench.VTUNE_MARGIN, 25)
@@ -164,32 +176,50 @@ def tuning(spec, out):
     axes.set_xlabel("vtune, V")
     axes.set_ylabel("fundamental, GHz")
     axes.set_title("Band 0 (dashed) and band 1, banks 0 to 7, model")
-    axes.legend()
+    axes.legend(fontsize="small", loc="center left", bbox_to_anchor=(1.0, 0.5))
     save(figure, out / "tuning_model.png")
 
 
-def fourth_or_gap(bench, parameters, mixing, tanks, fout):
-    """The model's p4 at fout, or NaN where no usable code reaches it, so the plot shows the gap."""
-    try:
-        return bench.fourth_at(parameters, mixing, tanks, fout, figures.TARGET_SWING)["p4_dbm"]
-    except bench.NoUsableCode:
-        return np.nan
+def sweep_levels(bench, parameters, mixing, tanks, frequencies):
+    """The model's p4 at each output frequency, and the frequencies that it could not predict.
+
+    A frequency that no usable code reaches is NaN, so the curve shows the gap.
+    A frequency where the model itself fails is NaN too, and is returned with
+    its reason, so that the plot marks it and the run prints it.
+    """
+    levels, failures = [], []
+    for fout in frequencies:
+        try:
+            levels.append(bench.fourth_at(parameters, mixing, tanks, fout, figures.TARGET_SWING)["p4_dbm"])
+        except bench.NoUsableCode:
+            levels.append(np.nan)
+        except ModelError as error:
+            levels.append(np.nan)
+            failures.append((fout, str(error)))
+    return levels, failures
 
 
 def sweep(spec, out):
     """Fourth harmonic against output frequency at the swing target, model."""
     bench = model_bench()
-    figure, axes = plt.subplots(figsize=SIZE)
+    figure, axes = plt.subplots(figsize=(6.0, 3.2))
+    edge = transforms.blended_transform_factory(axes.transData, axes.transAxes)
     for corner, parameters in model_parameters(spec, bench).items():
         mixing = bench.mixing_for(parameters)
         tanks = bench.tanks_for(parameters)
-        levels = [fourth_or_gap(bench, parameters, mixing, tanks, fout) for fout in bench.SWEEP_GHZ]
+        levels, failures = sweep_levels(bench, parameters, mixing, tanks, bench.SWEEP_GHZ)
         axes.plot(bench.SWEEP_GHZ, levels, color=COLOURS[corner], label=corner)
+        for fout, reason in failures:
+            print(f"model fails at {corner}, {fout:g} GHz: {reason}", file=sys.stderr)
+        if failures:
+            axes.plot([fout for fout, _ in failures], [0.03] * len(failures), "x",
+                      color=COLOURS[corner], transform=edge, clip_on=False,
+                      label=f"{corner}, no model figure")
     axes.axhline(-28, color="grey", linewidth=0.8)
     axes.set_xlabel("output frequency, GHz")
     axes.set_ylabel("p4 into 50 ohm, dBm")
     axes.set_title("Fourth harmonic at the calibrated code, model")
-    axes.legend()
+    axes.legend(fontsize="small", loc="center left", bbox_to_anchor=(1.0, 0.5))
     save(figure, out / "p4_sweep_model.png")
 
 
@@ -215,6 +245,7 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (PlotError, MeasureError, ModelError, OSError, KeyError, ValueError) as error:
+    except (PlotError, MeasureError, ModelError, tables.TableError, OSError, KeyError,
+            ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)
