@@ -1,6 +1,6 @@
 # Band plan over five corners
 
-Band 0 now reaches over the former gap between the bands, and band 1 serves only the top of the range, where its search ends unrailed at the swing target. Four changes make this plan: the band switch is 600 um (was 300 um), the bank MIMs are 1.6 times the first binary set, the inner section of hq_inductor is 20 pH (was 45 pH), and the DAC's bias leg runs at 1.875 mA (was 1.5 mA) with band 0 at 0.63 of band 1's full scale (was 0.5).
+Band 0 now reaches over the former gap between the bands, and band 1 serves only the top of the range, where its search ends unrailed at the swing target. Four changes make this plan: the band switch is 600 um (was 300 um), the bank MIMs are 1.6 times the first binary set, the inner section of hq_inductor is 20 pH (was 45 pH), and the DAC's bias leg runs at 1.875 mA (was 1.5 mA) with band 0 at 0.75 of band 1's full scale (was 0.5).
 
 ## Cause
 
@@ -18,13 +18,13 @@ All figures in this section come from scratch runs of 2.5 ns from the fourth ben
 | probe on attempt 2 | base resistors halved | | 1.317 against 1.328 (bank 0, mid vtune) | base 19 mV higher, swing lower from the heavier base load |
 | probe on attempt 2 | DAC devices 1.5 times wider | | 1.357 against 1.328 | 17 % more current |
 | 3 | band switch 600 um | 23.23 | 1.370 at 25.88 GHz (bank 2, vtune 0.93 V), against 1.222 at 25.62 GHz | band 0 top at tt 24.80 to 24.01 GHz |
-| final | attempt 3 with bank MIMs 1.6 times, inner section 20 pH, band 0 at 0.63 of full scale | 25.51 (code 14) | 1.370 at 25.62 GHz (bank 0, vtune 0.15 V) | see below |
+| final | attempt 3 with bank MIMs 1.6 times, inner section 20 pH, band 0 at 0.63 of full scale (0.75 in the end) | 25.51 (code 14) | 1.370 at 25.62 GHz (bank 0, vtune 0.15 V) | see below |
 
-The probes show that at ss_hot band 1 is limited by the tank's losses, not by the current. The wider band switch is the one change that raised band 1's swing there, by 10 to 12 % at the same current, and it costs band 0 about 3 % of its top through its off capacitance. The larger bank and the shorter inner section win that back: the bank pulls band 0's bottom down, and the shorter inner section lifts the whole band. Band 0 then needs more of the DAC at its low end, so its full scale rose from half to 0.63 of band 1's (xmh narrowed from 60 to 35 um).
+The probes show that at ss_hot band 1 is limited by the tank's losses, not by the current. The wider band switch is the one change that raised band 1's swing there, by 10 to 12 % at the same current, and it costs band 0 about 3 % of its top through its off capacitance. The larger bank and the shorter inner section win that back: the bank pulls band 0's bottom down, and the shorter inner section lifts the whole band. Band 0 then needs more of the DAC at its low end. Its full scale rose from half to 0.63 of band 1's (xmh narrowed from 60 to 35 um), and then to 0.75 (xmh 20 um), after the model bench at ss_hot still found bank 4 needing code 32.5 at the bottom of vtune, so that 21 GHz had no unrailed code there.
 
 ## Figures
 
-The table below gives, for the final cells, the top of band 0 and the lowest band 1 setting whose swing at code 30 clears the trip of 1.321 V with some margin, from the same scratch runs. Band 0's top is read at code 14 (code 12 at tt), near its calibrated code.
+The runs below were made with band 0 at 0.63 of full scale, before the last step to 0.75, which gives each band 0 code about 19 % more current and leaves band 1 as it was. The table below gives the top of band 0 and the lowest band 1 setting whose swing at code 30 clears the trip of 1.321 V with some margin, from the same scratch runs. Band 0's top is read at code 14 (code 12 at tt), near its calibrated code.
 
 | Corner | Band 0 top, GHz | Swing there, V | Lowest usable band 1, GHz | Swing there at code 30, V | Overlap |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The table below gives, for the final cells, the top of band 0 and the lowest ban
 | ss_hot | 25.51 | 1.346 | 25.62 (bank 0, vtune 0.15 V) | 1.370 | -0.4 % |
 | ss_cold_bcs | 26.76 | 1.545 | 24.37 (bank 3, vtune 0.15 V) | 1.537 | 9.8 % |
 
-At ff_hot band 1, bank 1 at vtune 0.15 V (25.14 GHz) swings 1.342 V at code 30, just above the trip, so the handover there rests on its upper banks. ss_hot keeps a gap of about 0.4 %: its band 0 top is held down by tuning_low at ss_cold_bcs, which a shorter inner section would lift past 21.0 GHz, and its band 1 bottom by the losses above. The aim of 2 % overlap is met at tt, ss_cold and ss_cold_bcs only. The model's code_overlap row, which counts usable codes only, judges the same question at every corner (note on the model).
+At ff_hot band 1, bank 1 at vtune 0.15 V (25.14 GHz) swings 1.342 V at code 30, just above the trip, so the handover there rests on its upper banks. ss_hot keeps a gap of 0.4 % in these runs and 350 MHz (1.4 %) in the model's usable codes (model bench at ss_hot on the final cells, design run): its band 0 top is held down by tuning_low at ss_cold_bcs, which a shorter inner section would lift past 21.0 GHz, and its band 1 bottom by the losses above. The aim of 2 % overlap is met at tt, ss_cold and ss_cold_bcs only. The model's code_overlap row, which counts usable codes only, judges the same question at every corner (note on the model).
 
 The whole circuit on the final cells (`make sim`, both bands at tt) calibrated band 0 on code 11 (1.273 V, -22.28 dBm at 25.27 GHz) and band 1 on code 13 (1.300 V, -20.66 dBm at 26.31 GHz). Band 0 now runs on coarser codes than the 14 to 17 of the note on band 0 on fine codes, because its full scale rose to serve ss_hot.
 
