@@ -252,12 +252,36 @@ def choose_setting(target_ghz, low, high, scale, tried, plan=PLAN, curves=None):
     return setting, reached[setting]
 
 
+def next_vtune(points, target_ghz, keep_off=0.1):
+    """Next vtune on one setting from its (vtune, GHz) points.
+
+    Once the points bracket the target, the step stays inside the nearest
+    bracketing pair: its secant, or the pair's middle where the secant lands
+    within keep_off of the pair's span from one end. The tank's curve
+    flattens toward the top of vtune, and a secant through two points on
+    the flat part alone can step far past the target.
+    """
+    below = [point for point in points if point[1] < target_ghz]
+    above = [point for point in points if point[1] > target_ghz]
+    if not below or not above:
+        return secant(points[-2], points[-1], target_ghz)
+    low_point = max(below, key=lambda point: point[1])
+    high_point = min(above, key=lambda point: point[1])
+    vtune = secant(low_point, high_point, target_ghz)
+    start, stop = sorted((low_point[0], high_point[0]))
+    margin = keep_off * (stop - start)
+    if not start + margin <= vtune <= stop - margin:
+        vtune = (start + stop) / 2
+    return vtune
+
+
 def tune(env, target_ghz, plan=PLAN, curves=None):
     """Band, bank, vtune, runs and GHz per volt for target_ghz, from at most TUNE_RUNS runs.
 
     Each run rescales the curves to the corner, and a second run on one
-    setting steps along the secant of the two. Where a step would leave the
-    vtune range, one run at that end decides whether the setting reaches.
+    setting steps along the secant of the two, or of the nearest pair that
+    brackets the target (next_vtune). Where a step would leave the vtune
+    range, one run at that end decides whether the setting reaches.
     """
     curves = read_curves() if curves is None else curves
     low, high = VTUNE_MARGIN, env["vdd"] - VTUNE_MARGIN
@@ -279,7 +303,7 @@ def tune(env, target_ghz, plan=PLAN, curves=None):
         # next vtune on this setting, its end, or a new setting
         edge = high if target_ghz > f_vtune else low
         if len(points) > 1:
-            vtune = secant(points[-2], points[-1], target_ghz)
+            vtune = next_vtune(points, target_ghz)
         else:
             vtune = curve_vtune(setting, target_ghz, low, high, scale, curves)
         if vtune is None or not low <= vtune <= high:

@@ -828,3 +828,28 @@ def test_job_plan_keeps_one_band(band):
 def test_job_plan_refuses_an_unknown_band(value):
     with pytest.raises(MeasureError):
         fourth.job_plan(value)
+
+
+def test_next_vtune_follows_the_last_two_points_before_a_bracket():
+    assert fourth.next_vtune([(0.2, 20.0), (0.4, 20.5)], 21.0) == pytest.approx(0.6)
+
+
+def test_next_vtune_stays_inside_the_nearest_bracket():
+    # points of a curve that flattens near the top, as at ss_hot in bank 5
+    points = [(0.387, 20.243), (0.904, 21.086), (0.851, 21.084)]
+    # the last two points alone would step to 0.15 V; the bracket's secant
+    # lands at 0.8047 V, within a tenth of the span from 0.851 V, so the
+    # middle of the bracket is taken
+    vtune = fourth.next_vtune(points, 21.0)
+    assert vtune == pytest.approx((0.387 + 0.851) / 2)
+
+
+def test_next_vtune_takes_the_middle_where_the_secant_hugs_one_end():
+    points = [(0.2, 20.0), (0.8, 21.001)]
+    assert fourth.next_vtune(points, 21.0) == pytest.approx(0.5)
+
+
+def test_next_vtune_brackets_in_either_order():
+    down = fourth.next_vtune([(0.8, 21.2), (0.2, 20.6)], 21.0)
+    up = fourth.next_vtune([(0.2, 20.6), (0.8, 21.2)], 21.0)
+    assert down == pytest.approx(up) == pytest.approx(0.6)
