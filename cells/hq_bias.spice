@@ -34,14 +34,15 @@ xmd   vbn   vbn   vss  vss  sg13_lv_nmos  w=60u   l=0.13u ng=12  as=18p    ad=18
 * Full scale that follows the band
 * ------------------------------------------------------------------------------
 * Band 0 needs less tail current than band 1 for the same swing, so in band 0
-* a second diode, a third of xmd's width, shares the leg and sets the DAC's
-* full scale to 0.75 of band 1's. Band 0 then calibrates on finer codes than
-* band 1, while its low end still searches unrailed at ss_hot (note on the
-* band plan). The gate of xmh stays on vbn in both bands, so a band change
-* moves no gate charge; only its drain is switched. xsh drops a few tens of
-* mV at 0.47 mA, which leaves xmh in saturation. A band change moves vbn within a fraction of a nanosecond
-* (16 mS of each diode into the DAC gates), far inside the engine's restart.
-xmh   vbh   vbn   vss  vss  sg13_lv_nmos  w=20u   l=0.13u ng=4   as=6p     ad=6p     ps=42u   pd=42u
+* a second diode, a sixth of xmd's width, shares the leg and sets the DAC's
+* full scale to 0.86 of band 1's. Its low end must still search unrailed at
+* ss_hot, where the detector reads about 3 % low, which costs band 0 some
+* resolution at tt (note on the band plan). The gate of xmh stays on vbn in
+* both bands, so a band change moves no gate charge; only its drain is
+* switched. xsh drops a few mV at 0.27 mA, which leaves xmh in saturation.
+* A band change moves vbn within a fraction of a nanosecond (16 mS of each
+* diode into the DAC gates), far inside the engine's restart.
+xmh   vbh   vbn   vss  vss  sg13_lv_nmos  w=10u   l=0.13u ng=2   as=3p     ad=3p     ps=22u   pd=22u
 xsh   vbn   bandb vbh  vss  sg13_lv_nmos  w=40u   l=0.13u ng=8   as=12p    ad=12p    ps=86u   pd=86u
 xbip  bandb band  vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u ng=1   as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 xbin  bandb band  vss  vss  sg13_lv_nmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u

@@ -286,7 +286,7 @@ for none, and the test or run that covers it.
      - loses the gapless range
      - Band plan over five corners (note on the band plan): a 600 um band
        switch, bank MIMs at 1.6 times, a 20 pH inner section, a 1.875 mA
-       bias leg, and band 0 at 0.75 of band 1's full scale. Band 0 now
+       bias leg, and band 0 at 0.86 of band 1's full scale. Band 0 now
        reaches 25.5 GHz at ss_hot and 26.2 GHz at tt. code_overlap counts
        usable codes only, with the ends of the specification's range as
        neighbours. At ss_hot a gap of about 1 % is left between band 0's

@@ -19,7 +19,7 @@ hasquad is a two-band quadrature LC source on IHP SG13G2 for a rotational-spectr
     |  vbn                 |  vtarget                  | clk               |
  +--+---------------+      |                                               |
  | hq_bias  <- iref |------+                                               |
- |          <- band |  (band 0 takes 0.75 of the DAC full scale)           |
+ |          <- band |  (band 0 takes 0.86 of the DAC full scale)           |
  +------------------+                                                      |
     code[4:0] to the shared bit switches  <--------------------------------+
 ```

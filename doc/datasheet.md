@@ -6,7 +6,7 @@ Two-band quadrature LC source for 84 to 108 GHz on IHP SG13G2
 
 hasquad delivers the fourth harmonic of two 21 to 27 GHz oscillators, 84 to 108 GHz, into a 50 ohm load for a rotational-spectroscopy gas sensor. Each oscillator is a cross-coupled npn13G2 pair on a tapped differential inductor. A band switch across the inner section of the inductor, a 3-bit MIM bank and MOS varactors set the frequency. Four zero-biased sg13_lv NMOS devices couple the tank ends, force quadrature and act as a passive sub-harmonic mixer, so every harmonic but the 4n-th cancels at their common source node, which drives the output through an AC coupling and 2nd-harmonic traps.
 
-Each oscillator has its own tail, a 5-bit binary DAC of single NMOS devices. An emitter-follower peak detector on the I tank and a replica follower at the trip reference feed a StrongARM comparator, and the calibration engine, written in SystemVerilog, binary-searches the tail code on its decisions after every reset and every change of band or bank. The DAC's full scale follows the band. Band 0 takes 0.75 of band 1's current a code, so that it calibrates on finer steps than band 1 and still searches unrailed at its low end at ss_hot.
+Each oscillator has its own tail, a 5-bit binary DAC of single NMOS devices. An emitter-follower peak detector on the I tank and a replica follower at the trip reference feed a StrongARM comparator, and the calibration engine, written in SystemVerilog, binary-searches the tail code on its decisions after every reset and every change of band or bank. The DAC's full scale follows the band. Band 0 takes 0.86 of band 1's current a code, so that its low end still searches unrailed at ss_hot, where the detector reads about 3 % low.
 
 The block diagram shows the blocks and their signals.
 
@@ -27,7 +27,7 @@ The block diagram shows the blocks and their signals.
     |  vbn                 |  vtarget                  | clk               |
  +--+---------------+      |                                               |
  | hq_bias  <- iref |------+                                               |
- |          <- band |  (band 0 at 0.75 of the full scale)                   |
+ |          <- band |  (band 0 at 0.86 of the full scale)                   |
  +------------------+                                                      |
     code[4:0] to the shared bit switches  <--------------------------------+
 ```
@@ -83,7 +83,7 @@ The two bands share one bank and one varactor set, and band 1 shorts the inner s
 
 | Band | Tank | Banks in the plan | Share of band 1's DAC full scale | Serves |
 |---|---|---|---|---|
-| 0 | whole tapped inductor | 0 to 7 | 0.75 | 84 GHz up to and past the handover at 100.5 GHz |
+| 0 | whole tapped inductor | 0 to 7 | 0.86 | 84 GHz up to and past the handover at 100.5 GHz |
 | 1 | inner section shorted by the band switch | 0 to 3 | 1 | the handover up to 108 GHz |
 
 Band 1's larger banks need more tail current than the DAC gives at ss_cold and ss_hot, so they are left out of the plan. The fourth bench takes band 0 wherever it reaches a frequency, and within a band the smallest bank that leaves some room to both ends of its vtune curve.

@@ -1,6 +1,6 @@
 # Band plan over five corners
 
-Band 0 now reaches over the former gap between the bands, and band 1 serves only the top of the range, where its search ends unrailed at the swing target. Four changes make this plan: the band switch is 600 um (was 300 um), the bank MIMs are 1.6 times the first binary set, the inner section of hq_inductor is 20 pH (was 45 pH), and the DAC's bias leg runs at 1.875 mA (was 1.5 mA) with band 0 at 0.75 of band 1's full scale (was 0.5).
+Band 0 now reaches over the former gap between the bands, and band 1 serves only the top of the range, where its search ends unrailed at the swing target. Four changes make this plan: the band switch is 600 um (was 300 um), the bank MIMs are 1.6 times the first binary set, the inner section of hq_inductor is 20 pH (was 45 pH), and the DAC's bias leg runs at 1.875 mA (was 1.5 mA) with band 0 at 0.86 of band 1's full scale (was 0.5).
 
 ## Cause
 
@@ -18,13 +18,13 @@ All figures in this section come from scratch runs of 2.5 ns from the fourth ben
 | probe on attempt 2 | base resistors halved | | 1.317 against 1.328 (bank 0, mid vtune) | base 19 mV higher, swing lower from the heavier base load |
 | probe on attempt 2 | DAC devices 1.5 times wider | | 1.357 against 1.328 | 17 % more current |
 | 3 | band switch 600 um | 23.23 | 1.370 at 25.88 GHz (bank 2, vtune 0.93 V), against 1.222 at 25.62 GHz | band 0 top at tt 24.80 to 24.01 GHz |
-| final | attempt 3 with bank MIMs 1.6 times, inner section 20 pH, band 0 at 0.63 of full scale (0.75 in the end) | 25.51 (code 14) | 1.370 at 25.62 GHz (bank 0, vtune 0.15 V) | see below |
+| final | attempt 3 with bank MIMs 1.6 times, inner section 20 pH, band 0 at 0.63 of full scale (0.86 in the end) | 25.51 (code 14) | 1.370 at 25.62 GHz (bank 0, vtune 0.15 V) | see below |
 
-The probes show that at ss_hot band 1 is limited by the tank's losses, not by the current. The wider band switch is the one change that raised band 1's swing there, by 10 to 12 % at the same current, and it costs band 0 about 3 % of its top through its off capacitance. The larger bank and the shorter inner section win that back: the bank pulls band 0's bottom down, and the shorter inner section lifts the whole band. Band 0 then needs more of the DAC at its low end. Its full scale rose from half to 0.63 of band 1's (xmh narrowed from 60 to 35 um), and then to 0.75 (xmh 20 um), after the model bench at ss_hot still found bank 4 needing code 32.5 at the bottom of vtune, so that 21 GHz had no unrailed code there.
+The probes show that at ss_hot band 1 is limited by the tank's losses, not by the current. The wider band switch is the one change that raised band 1's swing there, by 10 to 12 % at the same current, and it costs band 0 about 3 % of its top through its off capacitance. The larger bank and the shorter inner section win that back: the bank pulls band 0's bottom down, and the shorter inner section lifts the whole band. Band 0 then needs more of the DAC at its low end. Its full scale rose from half to 0.63 of band 1's (xmh narrowed from 60 to 35 um), then to 0.75 (xmh 20 um), after the model bench at ss_hot still found bank 4 needing code 32.5 at the bottom of vtune, and last to 0.86 (xmh 10 um), after the fourth bench at ss_hot and 84 GHz still searched to code 31 with 1.345 V, 3.5 % above the target: the detector reads about 3 % low at ss_hot, so band 0 needs a full scale above the swing target's own need there.
 
 ## Figures
 
-The runs below were made with band 0 at 0.63 of full scale, before the last step to 0.75, which gives each band 0 code about 19 % more current and leaves band 1 as it was. The table below gives the top of band 0 and the lowest band 1 setting whose swing at code 30 clears the trip of 1.321 V with some margin, from the same scratch runs. Band 0's top is read at code 14 (code 12 at tt), near its calibrated code.
+The runs below were made with band 0 at 0.63 of full scale, before the last two steps to 0.86, which give each band 0 code about 36 % more current and leave band 1 as it was. The table below gives the top of band 0 and the lowest band 1 setting whose swing at code 30 clears the trip of 1.321 V with some margin, from the same scratch runs. Band 0's top is read at code 14 (code 12 at tt), near its calibrated code.
 
 | Corner | Band 0 top, GHz | Swing there, V | Lowest usable band 1, GHz | Swing there at code 30, V | Overlap |
 |---|---|---|---|---|---|
