@@ -35,12 +35,12 @@ Ikick_q   0  xdut.qp  PULSE(0 {kick_amp} {kick_at + quarter + kick * quarter} 5p
 * Starts
 * ------------------------------------------------------------------------------
 * The code is the engine's start-up code 10000. Band 1 runs in bank 1 and
-* band 0 in bank 6, near the two ends of the range, with vtune near
-* mid-range. The kick = 1 job also starts band 1 from noise alone,
-* once a corner, because band 1 is the band that can hold the wrong sense.
-* Each start runs 22 ns, so a lock up to about 21 ns shows that it holds. A
-* start that locks later fails the bench, although the limit is 50 ns. A
-* design run at ss_hot locked in 17.8 ns.
+* band 0 in bank 5, the fourth bench's bank at 84 GHz, with vtune near
+* mid-range. The kick = 1 job also starts band 1 from noise alone, once a
+* corner, because band 1 is the band that can hold the wrong sense. Each
+* start runs 22 ns, and the lock must hold to its end; the limit is 50 ns.
+* Band 0 in bank 6, below the plan's lowest point, locked only at 21.85 ns
+* of its record at ss_hot.
 .control
 * reset drops the save list, so each run names its vectors again
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb)
@@ -49,11 +49,11 @@ save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb)
 tran 1p 22n
 write startup_band1.raw
 
-* band 0, bank 6
+* band 0, bank 5
 alterparam band = 0
 alterparam bank2 = 1
-alterparam bank1 = 1
-alterparam bank0 = 0
+alterparam bank1 = 0
+alterparam bank0 = 1
 alterparam vtune_v = 0.66
 reset
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.cmb)

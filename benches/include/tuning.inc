@@ -184,6 +184,15 @@ foreach upper 0 1
     if swing gt trip_swing
       set above       = $code
       set swing_above = "$&swing"
+      * A measured run can land over the trip at a code that a scout, at its
+      * coarser step, left under it. That code then leaves the bracket's
+      * lower end, so the next step follows the last two runs.
+      let code_run  = $code
+      let below_run = $below
+      if below_run ge code_run
+        set below       = 0
+        set swing_below = 0
+      end
     else
       set below       = $code
       set swing_below = "$&swing"

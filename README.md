@@ -77,7 +77,7 @@ The whole bench runs the circuit from a supply ramp with the engine in d_cosim, 
 | ss_cold | 17 | 23.701 | 21 | 27.072 |
 | ff_hot | 14 | 23.897 | 16 | 27.452 |
 
-The DAC's full scale follows the band: in band 0 every code gives about half of its band 1 current, so band 0 calibrates on codes 14 to 17 with steps of about 3 % of swing (note on band 0 on fine codes).
+The DAC's full scale follows the band: in band 0 every code gives 0.86 of its band 1 current. Band 0 reaches over the former gap between the bands, up to 25.5 GHz at ss_hot, and band 1 serves the top of the range. At ss_hot band 1 searches unrailed only in bank 0, so a gap of about 1 % is left there between the bands; it is listed as unmet (note on the band plan).
 
 The fourth bench tunes the core at the nominal code from a curve table of every band and bank (`make fourth-plan`), then searches the tail code on the comparator's decisions, each trial code in a run of its own from quadrature kicks with the comparator clocked as long after the start as the engine allows a trial to settle. It checks the lock before the first decision and then retunes vtune at the calibrated code to within 0.2 % of the output frequency. The swing target is 1.30 V differential peak, defined once in `benches/include/target.inc`. The detector settles within one clock cycle of a search step (own row detector_step and the note on the engine's bit cycles).
 
@@ -105,7 +105,7 @@ Four longer runs are make targets outside CI. The curve table is committed besid
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It reads `signoff/hasquad.toml`, which includes the locked limits in `signoff/hasquad.limits.toml`, runs every bench at the typical, slow-cold and fast-hot corners and holds each figure to the specification. `signoff/hq_core.toml` includes `signoff/hq_core.limits.toml` and judges the drawn core. `make layout` builds its layout from `layout/hq_core.py` into `build/gds/`, runs `signoff extract` on it and writes the netlist that both configurations simulate, `build/pex/hq_core.spice`, with `layout/fingers.py`. The command's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every unmet row with its best figure and every part that is not built yet.
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It reads `signoff/hasquad.toml`, which includes the locked limits in `signoff/hasquad.limits.toml`, runs every bench at the corners its rows name, out of five (typical, slow-cold, fast-hot, slow-hot and slow-cold with bcs passives), and holds each figure to the specification. `signoff/hq_core.toml` includes `signoff/hq_core.limits.toml` and judges the drawn core. `make layout` builds its layout from `layout/hq_core.py` into `build/gds/`, runs `signoff extract` on it and writes the netlist that both configurations simulate, `build/pex/hq_core.spice`, with `layout/fingers.py`. The command's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every unmet row with its best figure and every part that is not built yet.
 
 ## Layout of the repository
 
