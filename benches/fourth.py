@@ -278,7 +278,9 @@ def next_vtune(points, target_ghz, keep_off=0.1):
 def tune(env, target_ghz, plan=PLAN, curves=None):
     """Band, bank, vtune, runs and GHz per volt for target_ghz, from at most TUNE_RUNS runs.
 
-    Each run rescales the curves to the corner, and a second run on one
+    Each run rescales the curves to the corner. After the first, the plan is
+    chosen again at that scale, so that a setting with too little room at the
+    corner is left at once. A second run on one
     setting steps along the secant of the two, or of the nearest pair that
     brackets the target (next_vtune). Where a step would leave the vtune
     range, one run at that end decides whether the setting reaches.
@@ -288,13 +290,28 @@ def tune(env, target_ghz, plan=PLAN, curves=None):
     scale = 1.0
     tried = set()
     points = []
+    moved = False
     for run in range(TUNE_RUNS):
-        if not points:
+        if not points and not moved:
             setting, vtune = choose_setting(target_ghz, low, high, scale, tried, plan, curves)
             tried.add(setting)
+        moved = False
         f_vtune = frequency_run(env, f"tune{run}", *setting, NOMINAL_CODE, vtune, target_ghz)
         points.append((vtune, f_vtune))
         scale *= f_vtune / float(np.interp(vtune, *curve(setting, low, high, scale, curves)))
+
+        # The first run scales the curves to the corner. Where the plan at
+        # that scale takes another setting, because this one keeps too little
+        # room to an end for the retune at the calibrated code, move to it.
+        if run == 0:
+            try:
+                better, guess = choose_setting(target_ghz, low, high, scale, set(), plan, curves)
+            except MeasureError:
+                better = setting
+            if better != setting:
+                setting, vtune, points, moved = better, guess, [], True
+                tried.add(setting)
+                continue
         if abs(error_pct(f_vtune, target_ghz)) <= TOLERANCE_PCT:
             if len(points) > 1:
                 return *setting, vtune, run + 1, slope(points[-2], points[-1])

@@ -586,25 +586,37 @@ def test_tune_closes_in_at_a_corner(monkeypatch, scale, bend):
 
 
 def test_tune_moves_to_a_setting_that_reaches(monkeypatch):
+    # the first run scales the curves by 0.97, at which band 0 no longer
+    # reaches 22.7 GHz, so the second run is already on band 1
     calls = model_runs(monkeypatch, curve_tank(0.97))
     band, bank, vtune, runs, gain = fourth.tune(ENV, 22.7, PLAN, CURVES)
-    assert (band, bank, runs) == (1, 1, 3)
-    assert [call[1] for call in calls] == [(0, 0), (0, 0), (1, 1)]
-    assert calls[1][3] == HIGH
+    assert (band, bank, runs) == (1, 1, 2)
+    assert [call[1] for call in calls] == [(0, 0), (1, 1)]
     assert abs(fourth.error_pct(curve_tank(0.97)((1, 1), vtune), 22.7)) <= fourth.TOLERANCE_PCT
-    assert gain == pytest.approx(0.97 * 1.5 / 0.45)
 
 
-def test_tune_keeps_a_setting_that_reaches_only_at_its_end(monkeypatch):
+def test_tune_moves_from_a_setting_that_reaches_only_at_its_end(monkeypatch):
     def tank(setting, vtune):
         return curve_tank(0.97)(setting, vtune) + 6.0 * max(0.0, vtune - 0.95)
 
     calls = model_runs(monkeypatch, tank)
     band, bank, vtune, runs, gain = fourth.tune(ENV, 22.7, PLAN, CURVES)
+    assert (band, bank) == (1, 1)
+    assert abs(fourth.error_pct(tank((1, 1), vtune), 22.7)) <= fourth.TOLERANCE_PCT
+    assert runs == len(calls) <= fourth.TUNE_RUNS
+
+
+def test_tune_probes_the_end_where_no_other_setting_reaches(monkeypatch):
+    # with band 0 alone in the plan, the scaled curve misses 22.7 GHz, so one
+    # run at the top of vtune decides, and the bowed tank reaches there
+    def tank(setting, vtune):
+        return curve_tank(0.97)(setting, vtune) + 6.0 * max(0.0, vtune - 0.95)
+
+    calls = model_runs(monkeypatch, tank)
+    band, bank, vtune, runs, gain = fourth.tune(ENV, 22.7, ((0, 0),), CURVES)
     assert (band, bank) == (0, 0)
     assert calls[1][3] == HIGH
     assert abs(fourth.error_pct(tank((0, 0), vtune), 22.7)) <= fourth.TOLERANCE_PCT
-    assert runs == len(calls) <= fourth.TUNE_RUNS
 
 
 def test_tune_fails_when_no_setting_reaches(monkeypatch):
