@@ -70,3 +70,9 @@ The table below gives the cost of each job on this machine, with two jobs of thi
 | all 20 jobs of section 2 | new | 34.7 to 39.6 | 3.0 to 5.4 | 216 on average |
 
 A job now costs 0.57 to 0.64 of the old one, not half. The five trial runs take about 80 % of it (245 of 300 seconds at tt and 108 GHz), and a third of each trial is the 2 ns from the evaluating edge to the falling edge where `dec` is read.
+
+## 6. Tuning on the final core
+
+The runs above were made on the core before the band plan of five corners (note on the band plan). On the final core, the CI run of 2026-12-21 on a fresh clone of 40a9b5f failed the bench at ff_hot and 84 GHz. The plan at tt's curves took band 0, bank 5, which at ff_hot reaches 21.0 GHz only at the bottom of vtune at the nominal code. The calibrated code is lower and runs faster, so the retune pushed vtune against 0.15 V twice and stopped on two equal points. At ss_hot and 84 GHz the same bank tuned at the top of vtune, where its curve is flat, and the secant through two points there stepped out of the range until the tuning runs ran out.
+
+Two changes followed. After the first run, which scales the curves to the corner, the plan is chosen again at that scale, so a setting with too little room is left at once (bank 6 at ff_hot and bank 4 at ss_hot, at 84 GHz). Once the points bracket the target, each step stays inside the nearest bracketing pair, on its secant or at its middle where the secant lands within a tenth of the pair's span from one end. Design runs of the bench at 84 GHz (`signoff sim`, extracted core with schematic blocks) then gave code 12 in bank 6 at ff_hot, code 14 in bank 5 at tt as before, and code 26 in bank 4 at ss_hot.

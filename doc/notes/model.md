@@ -58,7 +58,7 @@ The drive law needs the frequency term because the swing follows more than the A
 
 ## 4 Usable codes and the compared point
 
-A code is usable when a search at the swing target ends unrailed with a code to spare at every vtune. For each band and bank the model takes 9 vtune points from 0.15 V to VDD - 0.15 V. At each it finds the tail current that the drive law needs for 1.30 V with the tank's G_eff and frequency at that swing, and turns it into the needed code n with the DAC table of that band. The code is usable if n lies from 1 to 30 at all 9 points, so that code 31 always remains above the target. A code that is not usable drops out of the overlap, and the overlap between the usable codes on either side of it counts.
+A code is usable when a search at the swing target ends unrailed with a code to spare at every vtune. For each band and bank the model takes 9 vtune points from 0.15 V to VDD - 0.15 V. At each it finds the tail current that the drive law needs for 1.30 V with the tank's G_eff and frequency at that swing, and turns it into the needed code n with the DAC table of that band. The code is usable if n lies from 1 to 30 at all 9 points, so that code 31 always remains above the target. A code that is not usable drops out of the overlap, and the overlap between the usable codes on either side of it counts. The two ends of the specification's range, 21.0 and 27.0 GHz, count as neighbours too: the lowest usable code must start below 21.0 GHz and the highest end above 27.0 GHz, so a band without a usable code reads as a gap to the end of the range, not as a pass.
 
 The compared point is the usable code that reaches 24 GHz (96 GHz output) at the target swing with vtune nearest mid-range, or the end of a usable code nearest 24 GHz where none reaches it. The model predicts its code as the integer part of n at that vtune, the swing there from the drive law, the fundamental from the tank at that swing, and p4 from the mixing model with the end waveform of section 3. The transistors are then searched at the same band, bank and vtune by a swing criterion, not by the comparator: from the MSB, each trial code runs on its own from the kicks for 1.8 ns, and a bit is kept when the swing read over the last 0.5 ns is at most 1.30 V. A trial whose tanks have not started reads the peak of its window, far below the target. The point runs at the searched code for 3.5 ns and is read over its last 1.5 ns. p4_error_db is the magnitude of the difference of the two p4 values.
 
@@ -122,7 +122,7 @@ model_agreement holds at every corner, with 1.73 dB the worst. The error splits 
 
 The rest is the swing. At tt, ff_hot and ss_cold_bcs both searches end on the same code, and the drive law reads the swing there 1.5 to 1.9 % high. At ss_cold the law reads code 16 at 1.298 V against the transistors' 1.304 V, which lies just above the target, so the transistor search ends one code lower, 3 % lower in swing. Near the target each percent of swing moves p4 by about 0.4 dB (tt, band 0, bank 0, codes 10, 16 and 22 in the hand runs of section 2). At ss_hot the point sits at the top of vtune (0.93 V), beyond the calibration runs (0.85 V at most). There the law needs code 18.24 where the transistors cross the target between codes 16 and 17, and the end waveform's plane carries the 2nd harmonic to 7.0 % against the point's 3.9 %, so the two errors cancel to 0.6 dB.
 
-The planted fault `tests/faults/inductor_inner_typo.patch` was applied to a scratch copy of commit 51af141 and the model bench run at tt (`signoff sim signoff/hasquad.toml model --corner tt`). code_overlap read -705.87 MHz between band 0, bank 0 and band 1, bank 7, with every code usable, so spec:code_overlap fails as the fault expects.
+The planted fault `tests/faults/inductor_inner_typo.patch` (the inner section read as 2 pH for 20 pH) was applied to a scratch copy of commit 165fbdf (band 0 then at 0.75 of full scale) and the model bench run at ss_cold_bcs (`signoff sim signoff/hasquad.toml model --corner ss_cold_bcs`). code_overlap read -858.09 MHz, with the lowest usable code starting above 21.0 GHz, so spec:code_overlap fails as the fault expects. Because the row is open at ss_hot, signoff cannot judge that fault entry; the same patch is also aimed at tuning_low, which it fails at ss_cold_bcs.
 
 ## 6 Sweep
 
