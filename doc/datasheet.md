@@ -195,10 +195,9 @@ The pending list, copied below from `signoff/pending`, names every row that is n
 Nothing is open.
 <!-- end of pending list -->
 
-The gap between the bands at ss_hot (section 4) is not met. No locked row judges the cases below, which are recorded in the design notes. Their figures were taken on the cells before the band plan of section 4.
+The gap between the bands at ss_hot (section 4) is not met. No locked row judges the cases below, which are recorded in the design notes.
 
 | Case | Figure | Note |
 |---|---|---|
-| tuning_low at the crossing of slow MOS, 1.08 V, 27 C and bcs passives | 21.173 GHz against 21.0 GHz, at the calibrated code | crossed corners |
-| comparator at 0.70 V common mode at 1.08 V, with slow MOS at 85 C (now ss_hot) and with fast MOS at -20 C | 2 of 4 decisions, outside the detector's range of 0.27 to 0.46 V | crossed corners |
-| I/Q error of the ten mismatch samples at the 108 GHz setting, code 16 | -5.8 to +4.4 degrees (the iq_phase row holds 3 degrees without mismatch) | mismatch contributions |
+| comparator at 0.70 V common mode at the crossing of fast MOS, 1.08 V and -20 C with bcs passives, on the final cells | 2 of 4 decisions, outside the detector's range there of 0.27 to 0.38 V; 4 of 4 from 0.35 to 0.65 V | crossed corners |
+| I/Q error of the ten mismatch samples at the 108 GHz setting, code 16, on the cells before the band plan | -5.8 to +4.4 degrees (the iq_phase row holds 3 degrees without mismatch) | mismatch contributions |
