@@ -64,55 +64,54 @@ The compared point is the usable code that reaches 24 GHz (96 GHz output) at the
 
 ## 5 Figures at each corner
 
-The figures below come from `signoff sim signoff/hasquad.toml model --corner C --out build/model-runs/C` at each of the five corners on commit 51af141, two jobs side by side, on the extracted core with the other blocks from their schematics. The needed code of each band and bank, the worst over vtune, is listed first. A code above 30 is not usable.
+The figures below come from the CI run of 2026-12-21 on a fresh clone of def800b, on the final cells of the band plan (extracted core, other blocks from their schematics). The needed code of each band and bank, the worst over vtune, is listed first. A code above 30 is not usable.
 
 | Band, bank | tt | ss_cold | ff_hot | ss_hot | ss_cold_bcs |
 |---|---|---|---|---|---|
-| 0, 7 | 21.63 | 28.51 | 17.49 | 33.44 | 21.99 |
-| 0, 6 | 20.86 | 27.15 | 17.09 | 31.84 | 21.16 |
-| 0, 5 | 20.00 | 25.63 | 16.61 | 30.06 | 20.23 |
-| 0, 4 | 19.22 | 24.24 | 16.18 | 28.41 | 19.39 |
-| 0, 3 | 18.09 | 22.36 | 15.51 | 26.20 | 18.20 |
-| 0, 2 | 17.29 | 20.97 | 15.06 | 24.53 | 17.34 |
-| 0, 1 | 16.37 | 19.42 | 14.52 | 22.68 | 16.37 |
-| 0, 0 | 15.54 | 18.01 | 14.04 | 20.97 | 15.50 |
-| 1, 7 | 25.11 | 43.63 | 21.23 | 59.72 | 24.81 |
-| 1, 6 | 23.80 | 40.31 | 20.36 | 55.79 | 23.57 |
-| 1, 5 | 22.37 | 36.77 | 19.39 | 51.57 | 22.23 |
-| 1, 4 | 21.07 | 33.57 | 18.51 | 47.70 | 21.00 |
-| 1, 3 | 19.36 | 29.47 | 17.32 | 42.75 | 19.38 |
-| 1, 2 | 18.10 | 26.53 | 16.45 | 39.00 | 18.17 |
-| 1, 1 | 16.72 | 23.48 | 15.48 | 34.92 | 16.85 |
-| 1, 0 | 15.46 | 20.82 | 14.60 | 31.19 | 15.64 |
+| 0, 7 | 16.00 | 24.75 | 12.24 | 37.82 | 16.38 |
+| 0, 6 | 15.19 | 22.76 | 11.93 | 34.11 | 15.44 |
+| 0, 5 | 14.14 | 20.38 | 11.48 | 29.72 | 14.26 |
+| 0, 4 | 13.27 | 18.44 | 11.10 | 26.19 | 13.27 |
+| 0, 3 | 12.07 | 16.02 | 10.51 | 22.01 | 11.96 |
+| 0, 2 | 11.12 | 14.13 | 10.05 | 18.83 | 10.92 |
+| 0, 1 | 9.89 | 11.83 | 9.39 | 15.17 | 9.61 |
+| 0, 0 | 8.83 | 9.92 | 8.80 | 12.25 | 8.49 |
+| 1, 7 | 30.07 | 61.95 | 29.93 | 94.19 | 26.43 |
+| 1, 6 | 27.49 | 54.45 | 27.45 | 83.98 | 24.39 |
+| 1, 5 | 24.50 | 45.92 | 24.56 | 72.38 | 22.01 |
+| 1, 4 | 22.12 | 39.16 | 22.29 | 63.05 | 20.08 |
+| 1, 3 | 19.21 | 31.19 | 19.49 | 52.06 | 17.69 |
+| 1, 2 | 17.01 | 25.46 | 17.41 | 43.68 | 15.86 |
+| 1, 1 | 14.41 | 19.61 | 14.95 | 34.07 | 13.64 |
+| 1, 0 | 12.31 | 15.36 | 13.00 | 26.48 | 11.81 |
 
 The figures of the rows and of the compared point are listed below.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ss_cold_bcs |
 |---|---|---|---|---|---|
-| DAC full scale, band 0 and band 1 (mA) | 14.05, 26.51 | 10.87, 19.10 | 18.37, 33.85 | 12.03, 21.74 | 11.27, 20.56 |
-| usable codes | 16 | 12 | 16 | 5 | 16 |
-| usable codes cover (GHz) | 20.28 to 29.03 | 19.96 to 28.53 | 20.64 to 29.36 | 20.82 to 23.96 | 21.24 to 29.95 |
-| code_overlap_mhz | 874.66 | -652.85 | 1071.49 | 574.49 | 712.36 |
-| least overlap between (band, bank) | 0, 7 and 0, 6 | 0, 0 and 1, 3 | 0, 0 and 1, 7 | 0, 4 and 0, 3 | 0, 0 and 1, 7 |
-| point setting (band, bank, vtune) | 0, 0, 0.679 V | 0, 0, 0.713 V | 0, 0, 0.694 V | 0, 0, 0.930 V | 0, 1, 0.439 V |
-| model needed code | 14.15 | 16.04 | 13.19 | 18.24 | 15.48 |
-| model code, transistor code | 14, 14 | 16, 15 | 13, 13 | 18, 16 | 15, 15 |
-| model swing, transistor swing (V) | 1.293, 1.274 | 1.298, 1.263 | 1.291, 1.267 | 1.290, 1.272 | 1.277, 1.257 |
-| model output, transistor output (GHz) | 96.01, 96.00 | 96.00, 96.17 | 96.00, 95.91 | 95.84, 96.30 | 96.01, 95.77 |
-| model p4, transistor p4 (dBm) | -21.16, -22.21 | -22.29, -23.84 | -20.73, -21.66 | -23.56, -22.97 | -24.62, -26.35 |
-| p4_error_db | 1.053 | 1.551 | 0.933 | 0.593 | 1.733 |
-| drive law exponent b, band 0 and band 1 | 0.545, 0.458 | 0.627, 0.560 | 0.515, 0.390 | 0.618, 0.659 | 0.590, 0.580 |
-| worst calibration run off the drive law (%) | 1.49 | 1.43 | 1.70 | 2.58 | 1.21 |
+| DAC full scale, band 0 and band 1 (mA) | 28.37, 32.63 | 20.43, 22.69 | 36.06, 41.43 | 23.33, 26.37 | 22.21, 25.17 |
+| usable codes | 15 | 11 | 16 | 7 | 16 |
+| usable codes cover (GHz) | 19.60 to 28.21 | 19.18 to 27.76 | 20.06 to 28.40 | 20.15 to 27.36 | 20.64 to 29.09 |
+| code_overlap_mhz | 419.35 | 156.86 | 656.26 | -359.61 | 359.31 |
+| least overlap between (band, bank) | 0, 6 and 0, 5 | 0, 6 and 0, 5 | 0, 6 and 0, 5 | 0, 0 and 1, 0 | range end and 0, 7 |
+| point setting (band, bank, vtune) | 0, 1, 0.447 V | 0, 1, 0.496 V | 1, 4, 0.707 V | 0, 1, 0.673 V | 1, 5, 0.541 V |
+| model needed code | 9.45 | 10.98 | 19.83 | 13.24 | 20.44 |
+| model code, transistor code | 9, 9 | 10, 11 | 19, 31 | 13, 13 | 20, 21 |
+| model swing, transistor swing (V) | 1.272, 1.248 | 1.238, 1.283 | 1.286, 1.229 | 1.290, 1.298 | 1.284, 1.296 |
+| model output, transistor output (GHz) | 95.99, 96.06 | 96.04, 96.23 | 96.00, 95.48 | 96.01, 96.38 | 96.01, 95.65 |
+| model p4, transistor p4 (dBm) | -21.22, -23.11 | -23.12, -23.29 | -19.07, -17.74 | -20.23, -21.60 | -23.47, -24.65 |
+| p4_error_db | 1.887 | 0.169 | 1.324 | 1.366 | 1.182 |
+| drive law exponent b, band 0 and band 1 | 0.460, 0.423 | 0.557, 0.507 | 0.322, 0.262 | 0.466, 0.532 | 0.570, 0.615 |
+| worst calibration run off the drive law (%) | 1.31 | 0.33 | 0.72 | 5.64 | 1.12 |
 | network_error_db (1.1 to 1.5 V) | 0.969 | 0.650 | 1.552 | 0.635 | 0.575 |
-| tank Q, loaded | 5.81 | 6.39 | 5.23 | 6.48 | 6.18 |
-| noise factor F | 12.40 | 13.05 | 13.51 | 11.90 | 16.18 |
-| flicker corner (MHz) | 1.08 | 1.20 | 0.97 | 1.25 | 1.08 |
-| pn_10mhz_dbc, fourth harmonic | -104.48 | -105.41 | -102.92 | -104.31 | -104.27 |
-| job time (s) | 254 | 256 | 195 | 189 | 268 |
+| tank Q, loaded | 5.81 | 6.24 | 4.13 | 5.84 | 4.30 |
+| noise factor F | 11.65 | 11.36 | 18.28 | 10.27 | 17.55 |
+| flicker corner (MHz) | 1.23 | 1.32 | 1.51 | 1.48 | 1.58 |
+| pn_10mhz_dbc, fourth harmonic | -105.02 | -105.91 | -101.42 | -104.85 | -103.21 |
 
-code_overlap misses its limit at ss_cold. There band 1 needs codes 33.6 to 43.6 in banks 4 to 7, so band 0, bank 0 meets band 1, bank 3 with a gap of 653 MHz (24.32 to 24.97 GHz, 97.3 to 99.9 GHz at the output). At ss_hot the row's figure is positive but band 1 has no usable code at all (bank 0 needs 31.19), so the usable codes end at 23.96 GHz and nothing above about 95.8 GHz at the output is reached by an unrailed search. Both follow from the band split, which is to move. At ss_cold_bcs the usable codes start at 21.24 GHz, the tuning_low shortfall of that corner.
+code_overlap misses its limit at ss_hot only. There band 1 searches unrailed in bank 0 alone, and band 0, bank 0 ends 359.61 MHz below its bottom (note on the band plan). At the other corners the least overlap lies inside band 0, between banks 6 and 5 where the MSB steps, or at the bottom of the range at ss_cold_bcs. At ff_hot the compared point fell on band 1, bank 4, the usable code nearest mid-range at 24 GHz, and the transistor search there ended at code 31 where the model needed 19.83; the p4 figures still agree within 1.32 dB, because the swing is near the target at both codes. The split of the error below was made on the runs of commit 51af141, before the band plan, and was not repeated.
 
-model_agreement holds at every corner, with 1.73 dB the worst. The error splits into three parts, found by handing the mixing model the transistor point's own end waveform and then the model's end waveform at the point's swing and vtune (the bench's `point.raw` post-processed by hand, not part of the bench). They are listed below in dB of p4, model less transistors.
+model_agreement held at every corner in those runs too, with 1.73 dB the worst. The error splits into three parts, found by handing the mixing model the transistor point's own end waveform and then the model's end waveform at the point's swing and vtune (the bench's `point.raw` post-processed by hand, not part of the bench). They are listed below in dB of p4, model less transistors.
 
 | Part | tt | ss_cold | ff_hot | ss_hot | ss_cold_bcs |
 |---|---|---|---|---|---|
@@ -126,15 +125,17 @@ The planted fault `tests/faults/inductor_inner_typo.patch` (the inner section re
 
 ## 6 Sweep
 
-`make sweep` runs the model bench at the five corners one after the other, then prints p4 from 84 to 108 GHz in 0.5 GHz steps. For each frequency it takes the usable code that reaches it at the target swing with vtune nearest mid-range, predicts the searched code and its swing as for the compared point, and prints p4 there. A frequency that no usable code reaches is printed as a failure and fails the target. The sweep step alone was run on the parameters of the runs of section 5 (`python3 benches/model.py sweep` on the five run folders), as summarised below.
+`make sweep` runs the model bench at the five corners one after the other, then prints p4 from 84 to 108 GHz in 0.5 GHz steps. For each frequency it takes the usable code that reaches it at the target swing with vtune nearest mid-range, predicts the searched code and its swing as for the compared point, and prints p4 there. A frequency that no usable code reaches is printed as a failure and fails the target. The sweep step alone was run on the parameters of the CI run of section 5 (`python3 benches/model.py sweep` on its five model folders), as summarised below. It exits 1, because of the failures at ss_hot.
 
-| Corner | Points with a value | Not reached (GHz) | Lowest p4 (dBm) | At (GHz) | Highest p4 (dBm) | Codes |
-|---|---|---|---|---|---|---|
-| tt | 49 | none | -22.32 | 84.5 | -18.89 | 14 to 23 |
-| ss_cold | 44 | 97.5 to 99.5 | -23.86 | 96.5 | -19.29 | 15 to 29 |
-| ff_hot | 49 | none | -22.42 | 84.5 | -18.80 | 12 to 20 |
-| ss_hot | 24 | 96.0 to 108.0 | -23.78 | 94.5 | -20.99 | 18 to 27 |
-| ss_cold_bcs | 47 | 84.0 to 84.5 | -25.88 | 87.0 | -21.68 | 13 to 23 |
+| Corner | Points with a value | Not reached or failed (GHz) | Lowest p4 (dBm) | At (GHz) | Highest p4 (dBm) |
+|---|---|---|---|---|---|
+| tt | 49 | none | -23.59 | 102.0 | -19.63 |
+| ss_cold | 49 | none | -24.17 | 100.5 | -20.26 |
+| ff_hot | 49 | none | -22.58 | 84.0 | -18.77 |
+| ss_hot | 35 | 101.5 to 108.0 | -21.07 | 99.0 | -19.05 |
+| ss_cold_bcs | 49 | none | -27.39 | 104.0 | -22.65 |
+
+At ss_hot the points from 101.5 GHz up fail: the lower ones fall in the gap between the bands, and above it band 1 has only two calibration runs near the target, too few for the model's end waveform, so the model gives no figure there. The plot in the datasheet marks them.
 
 ## 7 Not done
 

@@ -1,26 +1,28 @@
 # Run budget
 
-The CI run of 2026-12-21 on a fresh clone of commit f6e4c7a (`.ci/run` with an empty HOME, 8 cores) took 44.9 minutes of wall time (2694 s) with its package installs, and ended SIGNOFF PASS for both configurations. Its spec check took 2379 s and its faults check, which reruns the rows of the three planted faults in hasquad, 280 s more. The table below gives every job of both configurations in that run. Each job is one ngspice thread, so its wall time, read from the first and last files of its run folder, is close to its CPU time. Eight jobs ran at once from the start to about 34 minutes in.
+The CI run of 2026-12-21 on a fresh clone of commit def800b (`.ci/run` with an empty HOME, 8 cores) took 39.9 minutes of wall time (2391 s) with its package installs, on the five corners of the lock. hasquad's spec check took 1927 s and its faults check 435 s; hq_core's spec check ran beside it in 287 s. The table below gives every job of both configurations. Each job is one ngspice thread, so its wall time, read from the first and last files of its run folder, is close to its CPU time. Eight jobs ran at once for most of the run.
 
-| Bench | Jobs | Simulated time a job | Minutes a job | CPU-minutes | Time-out, minutes |
-|---|---|---|---|---|---|
-| whole, band 0 | 3 | 101 ns | 13.8 to 15.3 | 43.5 | 130 |
-| whole, band 1 | 3 | 122.5 ns | 20.0 to 22.6 | 63.4 | 130 |
-| startup, kick 1 | 3 | 3 x 22 ns | 7.3 to 9.2 | 24.3 | 45 |
-| startup, kick -1 | 3 | 2 x 22 ns | 4.6 to 6.6 | 16.5 | 45 |
-| fourth | 15 | about 52 to 58 ns | 5.7 to 10.4 | 119.2 | 55 |
-| mismatch | 10 (tt) | 6 ns | 0.6 to 1.1 | 8.8 | 30 |
-| tuning | 3 | scouts at 2 ps, 2.5 ns at 0.5 ps an edge | 2.0 to 3.3 | 8.3 | 30 |
-| model | 3 | AC, .noise and 4 short transients | 2.7 to 3.2 | 8.9 | 15 |
-| detector_step | 3 | 54 ns, no oscillator | 1.7 to 2.0 | 5.6 | 30 |
-| tail_step | 3 | 144 ns, no oscillator | 0.4 to 0.5 | 1.4 | 30 |
-| engine | 1 | Icarus | under 0.1 | 0.0 | 30 |
-| flow | 1 | OpenROAD | 5.1 | 5.1 | 30 |
-| hq_core tuning | 3 | as tuning | 2.6 to 3.9 | 10.3 | 30 |
+| Bench | Corners | Jobs | Simulated time a job | Minutes a job | CPU-minutes | Time-out, minutes |
+|---|---|---|---|---|---|---|
+| whole, band 0 | 3 | 3 | 101 ns | 11.7 to 13.1 | 37.0 | 130 |
+| whole, band 1 | 3 | 3 | 101 ns | 12.3 to 13.6 | 38.2 | 130 |
+| startup | 4 | 8 | 2 or 3 x 22 ns | 2.6 to 6.6 | 33.9 | 45 |
+| fourth | 4 | 28 | about 35 to 40 ns | 2.4 to 5.9 | 108.4 | 55 |
+| mismatch | tt | 10 | 6 ns | 0.6 to 1.0 | 7.8 | 30 |
+| tuning | 5 | 5 | scouts at 2 ps, 2.5 ns at 0.5 ps an edge | 1.0 to 2.5 | 8.4 | 30 |
+| model | 5 | 5 | AC, .noise, DC sweeps and about 20 short transients | 3.1 to 3.6 | 16.2 | 20 |
+| detector_step | 5 | 5 | 54 ns, no oscillator | 0.8 to 1.0 | 4.4 | 30 |
+| tail_step | 5 | 5 | 144 ns, no oscillator | 0.2 to 0.3 | 1.2 | 30 |
+| engine | none | 1 | Icarus | under 0.1 | 0.0 | 30 |
+| flow | none | 1 | OpenROAD | 2.3 | 2.3 | 30 |
+| hq_core tuning | 4 | 4 | as tuning | 3.5 to 4.7 | 16.6 | 30 |
+| faults: detector_step, model, tuning, engine | as their rows | 16 | as above | 0.7 to 2.9 | 22.7 | as above |
 
-That is 315 CPU-minutes for the benches, and about 15 more for the faults. The whole and fourth jobs ran a quarter faster than in the CI runs of baf3903 and 63b1f74 below, on the same kind of machine, while the benches had only grown (neighbouring codes in the fourth bench, calibrated codes in the tuning bench, the model). The cause of the difference was not measured. The time-outs are at least four times the slowest job, so that a machine twice as slow still finishes each job within half its time-out.
+That is 274 CPU-minutes for the benches of both configurations and 23 for the faults, about 297 in all, within the 350 CPU-minutes of the budget. The longest job took 13.6 minutes (whole, band 1, ff_hot), under 20 CPU-minutes and about a tenth of its time-out, and every job finished within a quarter of its time-out. The whole rows run at three corners only, as the lock asks, and ss_cold_bcs runs only the block benches, tuning and the model. The fourth bench's 28 jobs are its three points, the two 1.32 V points and the handover in both bands at four corners; at ff_hot the 1.32 V jobs repeat the corner's own supply.
 
-The 40-minute aim is not met on this machine: the spec check alone took 39.7 minutes, and the faults check and the installs come after it. Where 5a8605a landed, its CI passed in 39.3 minutes (2356 s).
+The run of 40a9b5f before it, with the same benches but for the tuning search, the fourth bench's choice of setting, the start-up deck's band 0 bank and the second inductor fault entry, took 43.2 minutes (2593 s) on the same machine with 8 jobs at a time.
+
+The whole band 1 job simulates 101 ns in place of 122.5 ns, because it now changes band during the engine's start-up hold instead of during the band 0 search. In the CI run of f6e4c7a, on three corners, the band 1 jobs took 20.0 to 22.6 minutes; here they took 12.3 to 13.6.
 
 ## The fourth bench on trial runs
 
@@ -73,4 +75,4 @@ The settings that did not help are worth keeping. `chgtol=1e-13` changes nothing
 
 ## make sim
 
-`make sim` runs both whole jobs at tt side by side. In a run on this machine with 8 jobs running (`signoff sim` on the working tree of cd4060e, band 1 visits from 114.5 ns), they took 19.2 and 29.7 minutes. It has not been timed on an idle machine.
+`make sim` runs both whole jobs at tt side by side. On the working tree of the band plan (band 0 then at half of band 1's full scale, the band 1 job already changing band during the hold), it took 10.0 minutes of wall time and 18.2 CPU-minutes on this machine with about five other jobs running (`signoff sim signoff/hasquad.toml whole --corner tt`). In the CI run of def800b the same two jobs took 12.2 and 12.3 minutes with 8 jobs running. It has not been timed on an idle machine. Before, in a run with 8 jobs running on the tree of cd4060e, they took 19.2 and 29.7 minutes.
