@@ -289,7 +289,7 @@ for none, and the test or run that covers it.
        bias leg, and band 0 at 0.86 of band 1's full scale. Band 0 now
        reaches 25.5 GHz at ss_hot and 26.2 GHz at tt. code_overlap counts
        usable codes only, with the ends of the specification's range as
-       neighbours. At ss_hot a gap of about 1 % is left between band 0's
+       neighbours. At ss_hot a gap of 359.61 MHz (1.4 %) is left between band 0's
        top and band 1, bank 0, the one band 1 code that searches unrailed
        there; it stands in the pending list.
      - ``code_overlap``; own rows ``p4_handover``, ``power_handover``,

@@ -82,7 +82,7 @@ The whole bench runs the circuit from a supply ramp with the engine in d_cosim, 
 | ss_cold | 9 | 25.157 | 16 | 26.025 |
 | ff_hot | 9 | 25.253 | 14 | 26.351 |
 
-The DAC's full scale follows the band: in band 0 every code gives 0.86 of its band 1 current. Band 0 reaches over the former gap between the bands, up to 25.5 GHz at ss_hot, and band 1 serves the top of the range. At ss_hot band 1 searches unrailed only in bank 0, so a gap of about 1 % is left there between the bands; it is listed as unmet (note on the band plan).
+The DAC's full scale follows the band: in band 0 every code gives 0.86 of its band 1 current. Band 0 reaches over the former gap between the bands, up to 25.5 GHz at ss_hot, and band 1 serves the top of the range. At ss_hot band 1 searches unrailed only in bank 0, so a gap of 359.61 MHz (1.4 %) is left there between the bands; it is listed as unmet (note on the band plan).
 
 The fourth bench tunes the core at the nominal code from a curve table of every band and bank (`make fourth-plan`), then searches the tail code on the comparator's decisions, each trial code in a run of its own from quadrature kicks with the comparator clocked as long after the start as the engine allows a trial to settle. It checks the lock before the first decision and then retunes vtune at the calibrated code to within 0.2 % of the output frequency. The swing target is 1.30 V differential peak, defined once in `benches/include/target.inc`. The detector settles within one clock cycle of a search step (own row detector_step and the note on the engine's bit cycles).
 
