@@ -114,12 +114,14 @@ for none, and the test or run that covers it.
      - ``hq_core`` tuning_high, every row of ``hasquad`` on the drawn core
    * - S2
      - A search at one end of the tuning range, followed by a move of
-       ``vtune`` to the other end, changes the tank loss and moves the swing
-       by about 7 % with no new search.
+       ``vtune`` to the other end, changes the tank loss and the harmonic
+       content of the ends that the detector reads, and can move the swing
+       past its 12 % limit with no new search.
      - loses swing
-     - The search runs with ``vtune`` at mid-range, and the whole bench
-       reports the worst swing error at both ``vtune`` limits after each
-       search.
+     - The datasheet has the host hold ``vtune`` at VDD/2 from a reset or a
+       change of band or bank until ``busy`` falls. The whole bench searches
+       at mid-range and reports the worst swing error at both ``vtune``
+       limits after each search.
      - ``whole`` swing at the tuning limits, own row ``swing_vtune``
    * - S3
      - With 8 cycles of wait the first decision came at 46 ns, before the
@@ -328,3 +330,9 @@ for none, and the test or run that covers it.
        122.5 ns), and ss_cold_bcs runs only the block benches, tuning and
        the model. Times are in the note on the run budget.
      - CI wall time and the per-job table in the note on the run budget
+   * - DR35
+     - The datasheet claimed figures for codes held through supply or
+       temperature moves, and 46 mW for band 1, bank 3.
+     - false claims
+     - Search after such moves, band 1 on banks 0 to 2.
+     - datasheet sections 2, 3, 4, 6

@@ -38,22 +38,22 @@ The ports of the analog top and of the engine are listed below.
 
 | Port | Direction | Level or range | Load or source |
 |---|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V | at most 46 mW at tt and the calibrated code (rows power and power_handover, section 5) |
+| vdd, vss | supply | 1.08 to 1.32 V | at most 46 mW at tt and the calibrated code on the settings of rows power and power_handover (section 5); band 1, bank 3 draws more, so a host does not use it (section 4) |
 | out | output | fourth harmonic, AC-coupled | 50 ohm to ground |
-| vtune | input | 0.15 V to VDD - 0.15 V | MOS varactor gates through 200 ohm in the benches |
+| vtune | input | 0.15 V to VDD - 0.15 V, held at VDD/2 from a reset or a change of band or bank until busy falls | MOS varactor gates through 200 ohm in the benches |
 | band | input | CMOS level, 0 selects the low band | band switch and bias switch gates, through a kit buffer |
 | bank[2:0] | input | CMOS level, 7 is the largest capacitance | bank switch gates, through kit buffers |
 | iref | input | 50 uA into the reference diode | current source that follows the supply ramp |
 | vtarget | input | VDD + 0.660 V - 0.090 V at the 1.30 V target | replica follower gate, through 1 kohm in the benches |
 | clk | input | 250 MHz, CMOS level | comparator and engine, through sg13g2_buf_4 |
-| rst_n | input | active low, asynchronous assertion | engine reset synchroniser |
+| rst_n | input | active low, asynchronous assertion, released only once VDD lies within 1.08 to 1.32 V, because the search is made at the supply of that moment | engine reset synchroniser |
 | busy | output | high while a search runs | engine output |
 | railed | output | high if the last search ended at code 0 or 31 | engine output |
 | code[4:0], dec | internal | tail code from the engine, decision to the engine | shared bit switches, sg13g2_buf_1 |
 
 ## 3. Operating conditions and limits
 
-The conditions below hold every figure of section 5.
+Every figure of section 5 holds within the conditions below, with the tail code searched at the present supply and temperature (section 6).
 
 | Quantity | Minimum | Typical | Maximum |
 |---|---|---|---|
@@ -85,6 +85,8 @@ The two bands share one bank and one varactor set, and band 1 shorts the inner s
 |---|---|---|---|---|
 | 0 | whole tapped inductor | 0 to 7 | 0.86 | 84 GHz up to and past the handover at 100.5 GHz |
 | 1 | inner section shorted by the band switch | 0 to 3 | 1 | the handover up to 108 GHz |
+
+Band 1, bank 3 fails the power row at tt at its calibrated code, so a host uses band 0 or band 1, banks 0 to 2. Band 0 reaches every frequency of band 1, bank 3, so the range loses nothing by it.
 
 Band 1's larger banks need more tail current than the DAC gives at ss_cold and ss_hot, so they are left out of the plan. The fourth bench takes band 0 wherever it reaches a frequency, and within a band the smallest bank that leaves some room to both ends of its vtune curve.
 
@@ -161,6 +163,8 @@ The rail margins keep every search of the fourth bench off code 0 and code 31, s
 ## 6. Calibration
 
 The engine runs from the 250 MHz clock. After the synchronised reset it holds the first trial code, 10000, for ten cycles while the oscillators and the combining node start, then decides one bit in two cycles from the MSB: the trial bit is applied on a rising edge, the comparator decides in the next high phase, the engine samples dec on the falling edge and clears the bit if the swing is above the trip. The first decision falls after the 50 ns start-up limit (own row first_decision). A change of band or bank restarts the search at 10000 without the hold, because the oscillators keep running. busy is high from reset until the last bit is decided. railed is raised when the search ends at code 0 or 31.
+
+The engine follows neither the supply nor the temperature, so the host repeats the search (rst_n, or a change of band or bank) after either moves. A code held while they moved was seen to fail the swing, p4 and vce rows in whole-circuit runs with the engine. vtune is held at VDD/2 from a reset or a change of band or bank until busy falls, because the detector reads the peak of the tank ends, whose harmonic content changes with vtune. A search made at either end of vtune was seen to fail the swing and p4 rows once vtune moved. The whole bench searches at VDD/2 and then visits both vtune limits (row swing_vtune). The fourth bench searches at the vtune of its output point, so its rows do not follow this order.
 
 The engine's Icarus testbench checks every code against a plant model, and a reset test fails on any unknown output. The engine passes the kit's OpenROAD flow with sg13g2_stdcell at 250 MHz with no routing violation and no negative slack at the slow and fast Liberty corners with a 5 % derate (section 5, rows flow_setup and flow_hold).
 
