@@ -164,7 +164,7 @@ The rail margins keep every search of the fourth bench off code 0 and code 31, s
 
 The engine runs from the 250 MHz clock. After the synchronised reset it holds the first trial code, 10000, for ten cycles while the oscillators and the combining node start, then decides one bit in two cycles from the MSB: the trial bit is applied on a rising edge, the comparator decides in the next high phase, the engine samples dec on the falling edge and clears the bit if the swing is above the trip. The first decision falls after the 50 ns start-up limit (own row first_decision). A change of band or bank restarts the search at 10000 without the hold, because the oscillators keep running. busy is high from reset until the last bit is decided. railed is raised when the search ends at code 0 or 31.
 
-The engine follows neither the supply nor the temperature, so the host repeats the search (rst_n, or a change of band or bank) after either moves. A code held while they moved was seen to fail the swing, p4 and vce rows in whole-circuit runs with the engine. vtune is held at VDD/2 from a reset or a change of band or bank until busy falls, because the detector reads the peak of the tank ends, whose harmonic content changes with vtune. A search made at either end of vtune was seen to fail the swing and p4 rows once vtune moved. The whole bench searches at VDD/2 and then visits both vtune limits (row swing_vtune). The fourth bench searches at the vtune of its output point, so its rows do not follow this order.
+The engine follows neither the supply nor the temperature, so the host repeats the search (rst_n, or a change of band or bank) after either moves. A code held while they moved was seen to fail the swing, p4 and vce rows in whole-circuit runs with the engine. vtune stays at VDD/2 during a search (vtune row, section 2), because the detector reads the peak of the tank ends, whose harmonic content changes with vtune. A search made at either end of vtune was seen to fail the swing and p4 rows once vtune moved. The whole bench searches at VDD/2 and then visits both vtune limits (row swing_vtune). The fourth bench searches at the vtune of its output point, so its rows do not follow this order.
 
 The engine's Icarus testbench checks every code against a plant model, and a reset test fails on any unknown output. The engine passes the kit's OpenROAD flow with sg13g2_stdcell at 250 MHz with no routing violation and no negative slack at the slow and fast Liberty corners with a 5 % derate (section 5, rows flow_setup and flow_hold).
 
