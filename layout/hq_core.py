@@ -410,8 +410,11 @@ for gx, gy in grounds:
     stack(half, gx, gy, "Metal1", "Metal2")
     vwire(half, "Metal2", gx, gy, GROUND_Y)
     stack(half, gx, GROUND_Y, "Metal2", "Metal3")
-ptap(half, SWITCH_END + 43.8, GROUND_Y)
-stack(half, SWITCH_END + 43.8, GROUND_Y, "Metal1", "Metal3")
+# substrate ties on the ground line: one past the channel resistors and three
+# below the switch, so no part of its channel is over 16 um from a tie (LU.b)
+for tie_x in [switch["x1"] + 10.0 + 20.0 * k for k in range(3)] + [SWITCH_END + 43.8]:
+    ptap(half, tie_x, GROUND_Y)
+    stack(half, tie_x, GROUND_Y, "Metal1", "Metal3")
 hwire(half, "Metal3", NPN_X - 4.6, SWITCH_END + 43.8, GROUND_Y)
 hwire(half, "Metal3", NPN_X - 3.4, BAND_X + 0.5, BAND_Y)
 stack(half, BAND_X + 0.5, BAND_Y, "Metal3", "Metal4")

@@ -110,7 +110,7 @@ Four longer runs are make targets outside CI. The curve table is committed besid
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It reads `signoff/hasquad.toml`, which includes the locked limits in `signoff/hasquad.limits.toml`, runs every bench at the corners its rows name, out of five (typical, slow-cold, fast-hot, slow-hot and slow-cold with bcs passives), and holds each figure to the specification. `signoff/hq_core.toml` includes `signoff/hq_core.limits.toml` and judges the drawn core. `make layout` builds its layout from `layout/hq_core.py` into `build/gds/`, runs `signoff extract` on it and writes the netlist that both configurations simulate, `build/pex/hq_core.spice`, with `layout/fingers.py`. The command's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every unmet row with its best figure and every part that is not built yet.
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It reads `signoff/hasquad.toml`, which includes the locked limits in `signoff/hasquad.limits.toml`, runs every bench at the corners its rows name, out of five (typical, slow-cold, fast-hot, slow-hot and slow-cold with bcs passives), and holds each figure to the specification. `signoff/hq_core.toml` includes `signoff/hq_core.limits.toml` and judges the drawn core. `make layout` builds its layout from `layout/hq_core.py` into `build/gds/`, runs `signoff extract` on it and writes the netlist that both configurations simulate, `build/pex/hq_core.spice`, with `layout/fingers.py`. The kit's DRC deck, which the command runs, reports an N+Activ shape under LU.b only when no part of it is within 20 um of a substrate tie; `layout/latchup.py`, which `make check` runs through pytest, checks every part of the drawn core. The command's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every unmet row with its best figure and every part that is not built yet.
 
 ## Layout of the repository
 
@@ -123,6 +123,6 @@ The project needs the `signoff` command, which is installed on the machine and i
 | `analysis/` | raw-file reader, harmonic and phase extractors, the model, and the generators of the results tables and plots |
 | `tests/` | pytest tests, the engine's Icarus testbench, `tests/cases/` with the synthetic raw files and their generator, and `tests/faults/` with the planted faults |
 | `flow/` | the engine's OpenROAD-flow-scripts configuration |
-| `layout/` | the KLayout script that draws the core, the script that merges the extracted MOS fingers, and the script that pictures the layout |
+| `layout/` | the KLayout script that draws the core, the script that merges the extracted MOS fingers, the check of every part of N+Activ against the substrate-tie distance of the kit's latch-up rule LU.b, and the script that pictures the layout |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the datasheet and its plots, the design review and the design notes |

@@ -18,6 +18,7 @@ The Q oscillator is drawn as one half cell on the right, and the I oscillator is
 | Output network | below the coupling column, next to cmb |
 | Sense resistors | above and below the coupling column, at the tank end that feeds each |
 | Divider and Cvb | Rvt above the vdd line on the axis, Rvb and Cvb below the output network |
+| Substrate ties | one in the middle of the coupling column, one beside each bank switch, and four on each half's ground line, three below the band switch and one past its channel resistors |
 
 Each tank bus ends in a drop to the coupling column, at 5 um from the axis for the positive ends and 10 um for the negative ends. A coupling device reaches one drop on each side with its drain and gate bars, and the two runs from one tank end are the same length. XK1 and XK3 join the two positive and the two negative ends, and XK2 and XK4 cross between them. The source taps s1 to s4 are labelled on the source bars.
 
@@ -131,3 +132,11 @@ With the I/Q balance of section 4.7, the fourth bench at tt and 108 GHz calibrat
 Cause. The drawn base lines, sense feeds and shields put about 27 fF on each base, which the schematic did not budget. Cc of 3.3 um by 3.3 um then divides the end swing by about 0.18 instead of 0.23, so the pair is driven less hard and the swing falls short of the target at any code in band 1.
 
 Fix. Cc is now 4 um by 4 um in the schematic and in the layout (CC in the script). In the same run the drawn core swung 1.29 V with 4.2 um and 1.21 V with 3.8 um; with 4 um it swung 1.26 V at 26.79 GHz, and in band 0 the I/Q error was 0.47 deg with Q over I of 1.002. DRC and LVS pass. The larger Cc lowers the tank frequency by about 1 %.
+
+### 4.9 Latch-up distance of the band switch
+
+The kit's rule LU.b asks that every part of N+Activ outside NWell lie within 20 um of a substrate tie. The band switch is 61.5 um long, and its only tie sat 11.9 um past its outer end, so the inner 40 um of its channel were out of reach. The kit's KLayout deck, which `signoff run` uses, did not report it: the deck grows the ties by 20 um and flags an N+Activ shape only when no part of it touches that area.
+
+Cause. The tie of the switch was placed with the channel resistors and was checked only by that deck.
+
+Fix. Three more ties sit on the ground line 9.3 um below the middle of the switch, 20 um apart, starting 10 um from its inner end, so no part of the channel is more than 15.8 um from a tie. `layout/latchup.py` checks every part, with the deck's layers and its 0.5 um octagon steps, and `tests/test_latchup.py` runs it on the core that `make layout` draws. On the core it reports no part out of reach. Measured as the straight-line distance from points 0.1 um apart to the nearest tie (a scratch script on the GDS of this change, not kept), the nearest to the limit are the upper varactors at 19.5 um and the lower ones at 18.7 um, and the coupling devices at 17.4 um, all from the middle tie. The extracted netlist changes by 0.13 fF on each band switch node and 0.27 fF on vss. DRC and LVS pass (`signoff run signoff/hq_core.toml --only drc,lvs`, on the working tree of fdd2efa with this change).
