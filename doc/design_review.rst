@@ -11,6 +11,9 @@ was reviewed from a CI run's waveforms, which found DR19 to DR23. The
 signed-off design was reviewed by an RF reading and a reading of its
 verification, with a CI run on a fresh clone, which found DR24 to DR29, and
 the revised plan by arithmetic on its budgets, which found DR30 to DR34.
+A reading of the datasheet found DR35, and the kit's latch-up rule LU.b run
+on each part of the drawn core, where the kit's deck judges whole shapes,
+found DR36.
 DR26, DR27, DR28 and DR31 to DR34 are open: their parts are not built yet
 and stand in the pending list. The table below keeps each failing case, its severity, the fix taken into the design or the reason
 for none, and the test or run that covers it.
@@ -336,3 +339,11 @@ for none, and the test or run that covers it.
      - false claims
      - Search after such moves, band 1 on banks 0 to 2.
      - datasheet sections 2, 3, 4, 6
+   * - DR36
+     - The 61.5 um band switch had its only substrate tie past its outer end,
+       so about 40 um of its channel lay over 20 um from a tie (LU.b). The
+       kit's deck flags a shape only when no part of it is within reach.
+     - breaks a kit rule
+     - Three ties below each band switch; the farthest part is 15.8 um away.
+     - ``tests/test_latchup.py`` on the drawn core (notes on the core layout,
+       section 4.9)

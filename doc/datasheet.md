@@ -94,7 +94,7 @@ The handover at 100.5 GHz output lies inside the former gap. It is calibrated an
 
 ## 5. Electrical characteristics
 
-The table below gives every row of the specification and the project's own rows at the five corners. Where a row has several points, their figures are joined by a slash in the order of the Points column, and a point without a figure reads not measured. The figures of the generated tables come from the CI run named in each table's marker, the comment line that `make datasheet` writes above the table.
+The table below gives every row of the specification and the project's own rows at the five corners. Where a row has several points, their figures are joined by a slash in the order of the Points column, and a point without a figure reads not measured. The figures of the generated tables come from the CI run named in each table's marker, the comment line that `make datasheet` writes above the table. The layout has since gained three substrate ties below each band switch (notes on the core layout, section 4.9). In the CI run of 2026-12-24 on a fresh clone of f27df78, which has them, no figure of the table moved by more than 0.6 % from the one given, the largest move being spurs at tt (41.766 dB against 41.577 dB), and code_overlap read -359.73 MHz at ss_hot.
 
 The words of the Source column are defined below.
 

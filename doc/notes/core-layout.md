@@ -139,4 +139,4 @@ The kit's rule LU.b asks that every part of N+Activ outside NWell lie within 20 
 
 Cause. The tie of the switch was placed with the channel resistors and was checked only by that deck.
 
-Fix. Three more ties sit on the ground line 9.3 um below the middle of the switch, 20 um apart, starting 10 um from its inner end, so no part of the channel is more than 15.8 um from a tie. `layout/latchup.py` checks every part, with the deck's layers and its 0.5 um octagon steps, and `tests/test_latchup.py` runs it on the core that `make layout` draws. On the core it reports no part out of reach. Measured as the straight-line distance from points 0.1 um apart to the nearest tie (a scratch script on the GDS of this change, not kept), the nearest to the limit are the upper varactors at 19.5 um and the lower ones at 18.7 um, and the coupling devices at 17.4 um, all from the middle tie. The extracted netlist changes by 0.13 fF on each band switch node and 0.27 fF on vss. DRC and LVS pass (`signoff run signoff/hq_core.toml --only drc,lvs`, on the working tree of fdd2efa with this change).
+Fix. Three more ties sit on the ground line 9.3 um below the middle of the switch, 20 um apart, starting 10 um from its inner end, so no part of the channel is more than 15.8 um from a tie. `layout/latchup.py` checks every part, with the deck's layers and its 0.5 um octagon steps, and `tests/test_latchup.py` runs it on the core that `make layout` draws. On the core it reports no part out of reach. Measured as the straight-line distance from points 0.1 um apart to the nearest tie (a scratch script on the GDS of this change, not kept), the nearest to the limit are the upper varactors at 19.5 um and the lower ones at 18.7 um, and the coupling devices at 17.4 um, all from the middle tie. The extracted netlist changes by 0.13 fF on each band switch node and 0.27 fF on vss. In the CI run of 2026-12-24 on a fresh clone of f27df78, which has these ties, `signoff/hq_core.toml` ended SIGNOFF PASS, with DRC and LVS clean, and `make check` ran `tests/test_latchup.py` with no part out of reach.
