@@ -34,7 +34,8 @@ def strip_with_ties(path, ties):
 # ------------------------------------------------------------------------------
 
 def test_a_strip_with_a_tie_at_one_end_is_out_of_reach_at_the_other(tmp_path):
-    # The kit's deck passes this strip, part of which is within the tie's reach.
+    # Part of the strip is within the tie's reach, so the kit's deck, which
+    # flags only shapes with no part in reach, would not report it.
     parts = latchup.far_parts(strip_with_ties(tmp_path / "one_end.gds", [36.5]))
     assert len(parts) == 1
     left, _, right, _ = parts[0]
